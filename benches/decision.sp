@@ -1,0 +1,122 @@
+pinzel decision: 6.25 mV overdrive after full-scale and 1.5 x full-scale inputs of either sign
+
+.param lsb=0.025
+
+vdd vdd 0 {vdd}
+
+xbias vdd 0 vbn vbp vcmi vcml pz_bias
+
+* phases through kit inverters
+vph1b ph1b 0 pulse(0 {vdd} 1.8n 50p 50p 2.15n 4n)
+vph2b ph2b 0 pulse({vdd} 0 2.0n 50p 50p 1.75n 4n)
+xinv1 ph1 ph1b vdd 0 sg13g2_inv_1
+xinv2 ph2 ph2b vdd 0 sg13g2_inv_1
+
+* differential input per cycle: eight pairs of previous input, then test input
+* opposite previous decision: +8, -8, +12, -12 lsb; same previous decision: the same magnitudes
+vdiff sdiff 0 pwl(
++ 0n  0.2     3.9n  0.2     4n  -0.00625  7.9n  -0.00625
++ 8n  -0.2    11.9n -0.2    12n  0.00625  15.9n  0.00625
++ 16n 0.3     19.9n 0.3     20n -0.00625  23.9n -0.00625
++ 24n -0.3    27.9n -0.3    28n  0.00625  31.9n  0.00625
++ 32n -0.2    35.9n -0.2    36n -0.00625  39.9n -0.00625
++ 40n 0.2     43.9n 0.2     44n  0.00625  47.9n  0.00625
++ 48n -0.3    51.9n -0.3    52n -0.00625  55.9n -0.00625
++ 56n 0.3     59.9n 0.3     60n  0.00625  64n    0.00625)
+bip sinp 0 v = 0.25 + v(sdiff)/2
+bin sinn 0 v = 0.25 - v(sdiff)/2
+rsp sinp inp 50
+rsn sinn inn 50
+
+* threshold zero, taps through the ladder's largest tap resistance
+vrp srp 0 0.25
+vrn srn 0 0.25
+rrp srp rp 525
+rrn srn rn 525
+
+xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
+
+xff q qb 0 d vdd vdd 0 sg13g2_dfrbp_1
+
+.control
+set num_threads=1
+tran 10p 64n
+let supply = v(vdd)
+let half = supply[0] / 2
+let sa = v(xslice.xlatch.op) - v(xslice.xlatch.on)
+compose expect values (-1) 1 (-1) 1 (-1) 1 (-1) 1
+compose opposite values 1 1 1 1 0 0 0 0
+let sr_worst = 0
+let worst = 0
+let wrong = 0
+
+* decisions of the previous inputs, read before each test cycle's compare
+foreach k 0 1 2 3 4 5 6 7
+  let tprev = (8 * $k + 3.9) * 1e-9
+  meas tran dprev find v(d) at=$&tprev
+  let prevsign = 2 * (dprev gt half) - 1
+  if prevsign ne (-expect[$k] * (2 * opposite[$k] - 1))
+    let wrong = wrong + 1
+  end
+end
+
+foreach k 0 1 2 3 4 5 6 7
+  let tcycle = (8 * $k + 4) * 1e-9
+  let tend = tcycle + 3.95e-9
+  meas tran tph2 when v(ph2)=$&half rise=1 from=$&tcycle to=$&tend
+  meas tran dend find v(d) at=$&tend
+  let dsign = 2 * (dend gt half) - 1
+  if dsign ne expect[$k]
+    let wrong = wrong + 1
+  end
+  let salevel = expect[$k] * half
+  if expect[$k] > 0
+    meas tran tsa when sa=$&salevel rise=last from=$&tph2 to=$&tend
+  else
+    meas tran tsa when sa=$&salevel fall=last from=$&tph2 to=$&tend
+  end
+  if opposite[$k]
+    meas tran tdec when v(d)=$&half cross=last from=$&tph2 to=$&tend
+    let sr = tdec - tsa
+    if sr > sr_worst
+      let sr_worst = sr
+    end
+    let delay = tdec - tph2
+  else
+    let delay = tsa - tph2
+    let delay_sa = delay
+  end
+  if delay > worst
+    let worst = delay
+  end
+  echo "cycle $k delay_ns = $&delay"
+end
+
+* D does not move after a same-sign decision, so the worst SR delay is added there
+let tail_worst = 0
+foreach k 4 5 6 7
+  let tcycle = (8 * $k + 4) * 1e-9
+  let tend = tcycle + 3.95e-9
+  meas tran tph2 when v(ph2)=$&half rise=1 from=$&tcycle to=$&tend
+  let salevel = expect[$k] * half
+  if expect[$k] > 0
+    meas tran tsa when sa=$&salevel rise=last from=$&tph2 to=$&tend
+  else
+    meas tran tsa when sa=$&salevel fall=last from=$&tph2 to=$&tend
+  end
+  let delay = tsa - tph2 + sr_worst
+  if delay > worst
+    let worst = delay
+  end
+end
+
+let worst_ns = worst * 1e9
+let sr_ns = sr_worst * 1e9
+echo "sr_delay_ns = $&sr_ns"
+echo "wrong_decisions = $&wrong"
+if wrong = 0
+  echo "t_decide_ns = $&worst_ns"
+end
+.endc
+
+.end
