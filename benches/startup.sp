@@ -63,7 +63,7 @@ echo "vcmi_v = $&v(vcmi)"
 echo "vcml_v = $&v(vcml)"
 set design = $&design
 set running = 0
-if abs(design_ua - 10) <= 2.5
+if abs(design_ua - 10) le 2.5
   set running = 1
 end
 
@@ -74,20 +74,21 @@ foreach ramp 10e-9 100e-6
   alterparam tramp = $ramp
   reset
   let tstop = $ramp + 4e-6
-  tran 1n $&tstop 0 10n
-  let outside = abs(-i(vref) / $design - 1) > 0.02
+  set tstop = $&tstop
+  tran 1n $tstop 0 10n
+  let outside = abs(-i(vref) / $design - 1)  gt 0.02
   let last_out = vecmax(time * outside)
-  let after = time + 1 * (time <= last_out)
+  let after = time + 1 * (time le last_out)
   let entry = vecmin(after)
   let settle_us = (entry - $ramp) * 1e6
-  if settle_us < 0
+  if settle_us lt 0
     let settle_us = 0
   end
-  if last_out >= tstop - 1e-6
+  if last_out ge $tstop - 1e-6
     set settled = 0
   end
   echo "ramp $ramp s: settle $&settle_us us, outside until $&last_out s"
-  if settle_us > $worst
+  if settle_us gt $worst
     set worst = $&settle_us
   end
 end
