@@ -1,4 +1,3 @@
-* pz_bias
 .subckt pz_bias_loop VDD VSS VBN VBP VCMI VCML NB NG
 
 * core

@@ -1,6 +1,3 @@
-* pz_latch: strongarm latch with nand sr hold stage
-* for INP > INN node on falls and op stays high, so D goes high
-
 .subckt pz_latch VDD VSS INP INN LCLK D DB
 
 * tail and input pair

@@ -1,5 +1,3 @@
-* pz_phases: local phase buffers of one comparator slice
-
 .subckt pz_phases VDD VSS PH1 PH2 S1B S2B S3B SIN SREF RST RSTB LCLK
 
 * ph1 buffer and release chain, two stages per step
