@@ -12,9 +12,9 @@ sim: deps
 
 test: deps
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(CONFIG)
 
 tables:
 	$(PYTHON) sizing/gmid.py
