@@ -36,7 +36,8 @@ rrn srn rn 525
 
 xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
 
-xff q qb 0 d vdd vdd 0 sg13g2_dfrbp_1
+* flip-flop input as the decision's load, held in reset so the operating point has one solution
+xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
@@ -70,6 +71,9 @@ foreach k 0 1 2 3 4 5 6 7
     let wrong = wrong + 1
   end
   let salevel = expect[$k] * half
+  * a search that finds no crossing keeps this value, the end of the cycle, so it can only slow the figure
+  let tsa = tend
+  let tdec = tend
   if expect[$k] > 0
     meas tran tsa when sa=$&salevel rise=last from=$&tph2 to=$&tend
   else
@@ -99,6 +103,9 @@ foreach k 4 5 6 7
   let tend = tcycle + 3.95e-9
   meas tran tph2 when v(ph2)=$&half rise=1 from=$&tcycle to=$&tend
   let salevel = expect[$k] * half
+  * a search that finds no crossing keeps this value, the end of the cycle, so it can only slow the figure
+  let tsa = tend
+  let tdec = tend
   if expect[$k] > 0
     meas tran tsa when sa=$&salevel rise=last from=$&tph2 to=$&tend
   else

@@ -26,7 +26,8 @@ rrn srn rn 525
 
 xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
 
-xff q qb 0 d vdd vdd 0 sg13g2_dfrbp_1
+* flip-flop input as the decision's load, held in reset so the operating point has one solution
+xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 
 * dc paths for the coupling capacitor nodes that float once their switches open
 * 1 tohm puts their noise below 2 hz, far under the band integrated

@@ -24,8 +24,9 @@ rrn srn rn 525
 
 xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
 
-* flip-flop input as the decision's load
-xff q qb 0 d vdd vdd 0 sg13g2_dfrbp_1
+* flip-flop input as the decision's load, held in reset
+* a flip-flop left free is bistable, and with mismatch the operating point then failed at slow_cold
+xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1

@@ -20,6 +20,16 @@ def run_folder():
     return Path(folder)
 
 
+def run_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise SystemExit("SIGNOFF_TEMP is not set: run this after the bench, with the corner's temperature")
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_TEMP is not a temperature in Celsius: {text!r}") from None
+
+
 def conversion_times(warmup, count):
     starts = (warmup + np.arange(count)) * PERIOD
     return starts + SAMPLE_INSTANT, starts + READ_INSTANT

@@ -1,11 +1,9 @@
 """Input-referred noise of one slice: .noise in two states plus kT/C of the coupling capacitors."""
 
-import os
-
 import numpy as np
 
 from pinzel import measure
-from pinzel.conversions import print_figure, run_folder
+from pinzel.conversions import print_figure, run_folder, run_temperature
 
 C1 = 150e-15
 C2 = 60e-15
@@ -21,7 +19,7 @@ def gain_at(response, name):
 
 def main():
     folder = run_folder()
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    temp_c = run_temperature()
 
     response = measure.read_wrdata(folder / "compare_gain.dat", ["gain_p1", "gain_p2", "gain_latch"])
     gain_p1, gain_p2, gain_latch = (gain_at(response, name) for name in ("gain_p1", "gain_p2", "gain_latch"))
