@@ -58,7 +58,7 @@ wrdata input_ac.dat across
 destroy all
 
 save v(sdiff) v(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) i(vdd) i(vclk) i(vrefp) i(vrefn) v(srefp) v(srefn) v(sinp) v(sinn) i(bip) i(bin)
-tran 20p 264n
+tran 20p 268n
 wrdata sine.dat v(sdiff) v(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) i(vdd) i(vclk) i(vrefp) i(vrefn) v(srefp) v(srefn) v(sinp) v(sinn) i(bip) i(bin)
 .endc
 

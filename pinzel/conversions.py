@@ -9,7 +9,8 @@ from pinzel import measure
 
 PERIOD = 4e-9
 SAMPLE_INSTANT = 1.95e-9
-READ_INSTANT = 3.9e-9
+# decisions are read where the encoder registers them, at the following PH1 fall
+READ_INSTANT = PERIOD + 1.85e-9
 DECISIONS = [f"v(d{j})" for j in range(1, 16)]
 
 

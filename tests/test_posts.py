@@ -6,12 +6,13 @@ import numpy as np
 import pytest
 
 from pinzel import noise, ramp, sine
-from pinzel.conversions import DECISIONS, PERIOD, READ_INSTANT, SAMPLE_INSTANT
+from pinzel.conversions import DECISIONS, PERIOD, SAMPLE_INSTANT
 
 LSB = 0.025
 VDD = 1.2
 THRESHOLDS = (np.arange(1, 16) - 8) * LSB
 STEP = 0.1e-9
+DECIDED = 3e-9
 
 
 def write_columns(path, columns):
@@ -31,11 +32,10 @@ def write_columns(path, columns):
 
 
 def converter_wave(vin_of_time, conversions, thresholds=THRESHOLDS, forced=None):
-    """Decisions held from each read instant onwards, taken on the input at that period's sample instant."""
-    time = np.arange(0, (conversions + 0.5) * PERIOD, STEP)
-    period = np.floor(time / PERIOD)
+    """Each decision taken on the input at its period's sample instant, held from 3 ns into that period."""
+    time = np.arange(0, (conversions + 1.5) * PERIOD, STEP)
+    period = np.floor((time - DECIDED) / PERIOD)
     sampled = vin_of_time(period * PERIOD + SAMPLE_INSTANT)
-    # the decisions change at the period boundary, well away from the read instant
     bits = sampled[:, np.newaxis] > np.asarray(thresholds)[np.newaxis, :]
     for index, code in (forced or {}).items():
         bits[period == index] = np.arange(15) < code
@@ -204,7 +204,7 @@ def test_sine_counts_a_sparkle(tmp_path, monkeypatch, capsys):
     rows = np.array([[float(value) for value in line.split()] for line in text[1:]])
     time = rows[:, 0]
     conversion = 30
-    inside = np.floor(time / PERIOD) == conversion
+    inside = np.floor((time - DECIDED) / PERIOD) == conversion
     # all decisions low in one conversion near the top of the sine would be many codes off
     vin = AMPLITUDE * math.sin(2 * math.pi * sine.INPUT_FREQUENCY * (conversion * PERIOD + SAMPLE_INSTANT - DELAY))
     assert vin > 0.05
