@@ -39,6 +39,9 @@ xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
 * flip-flop input as the decision's load, held in reset so the operating point has one solution
 xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 
+* the sr stage is bistable too, and with mismatch at slow_cold its operating point failed unless started low
+.nodeset v(d)=0 v(xslice.db)={vdd}
+
 .control
 set num_threads=1
 tran 10p 64n

@@ -29,6 +29,9 @@ xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
 * flip-flop input as the decision's load, held in reset so the operating point has one solution
 xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 
+* the sr stage is bistable too, and with mismatch at slow_cold its operating point failed unless started low
+.nodeset v(d)=0 v(xslice.db)={vdd}
+
 * dc paths for the coupling capacitor nodes that float once their switches open
 * 1 tohm puts their noise below 2 hz, far under the band integrated
 rdc1p xslice.p1p vcmi 1t

@@ -28,6 +28,9 @@ xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
 * a flip-flop left free is bistable, and with mismatch the operating point then failed at slow_cold
 xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 
+* the sr stage is bistable too, and with mismatch at slow_cold its operating point failed unless started low
+.nodeset v(d)=0 v(xslice.db)={vdd}
+
 .control
 set num_threads=1
 let trials = 11

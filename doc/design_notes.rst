@@ -10,7 +10,9 @@ In a whole ``signoff run signoff/pinzel.toml`` on 2026-12-22, samples 17 and 24 
 
 Cause. The kit flip-flop on D was left free, with its clock low and its reset released, so its slave latch is bistable. With some mismatch samples at slow_cold the Newton iteration, gmin stepping and source stepping all failed on that cell.
 
-Fix. Every bench now holds its load flip-flops in reset (RESET_B tied low). The D input still loads the decision exactly as before, and the operating point has one solution.
+Fix. Every bench now holds its load flip-flops in reset (RESET_B tied low). The D input still loads the decision exactly as before.
+
+The next whole run (``.ci/run`` on commit 2e40893) lost sample 8 at slow_cold the same way, at a later operating point of its threshold search. There the NAND SR stage of the latch was the bistable part. The single-slice benches now start it with D low (a .nodeset on D and DB). A copy of that sample's run deck with the .nodeset, run once with ngspice, completed every step, where the deck without it failed seven operating points.
 
 Decision wrong after a same-sign full-scale input at slow_cold
 -------------------------------------------------------------
@@ -32,6 +34,15 @@ Trials on copies of that run deck at slow_cold, each run once with ngspice in ba
      - no wrong decision, t_decide 1.74 ns against 2.0 ns
 
 Status. Not fixed yet. The second trial passes with little margin, so the preamp's own settling during autozero needs to be faster as well, and both changes move the offset and noise figures at every corner. This belongs to the corner work and stays in signoff/pending with the figures above.
+
+Ramp decisions read too early at the slow corners
+-------------------------------------------------
+
+In the same whole run, the ramp's post script stopped at slow_hot and slow_cold on a decision at mid-supply (0.50 V at slow_hot) at the read instant, 3.9 ns into the conversion, so none of the ramp rows had a figure there.
+
+Cause. On a slow ramp some conversion of every slice sees an overdrive far below the 6.25 mV of decision_time, and the latch then takes longer. The read instant was 1.8 ns after PH2 rise, before the end of the 2.0 ns that the timing allows.
+
+Fix. Decisions are read where the encoder registers them, at the following PH1 fall (1.85 ns into the next conversion), and the ramp and sine runs are 4 ns longer to hold the last one. Read this way, the slow_hot and slow_cold waveforms of that run give all 16 codes and no code error over their first 127 conversions, and the typical codes are unchanged.
 
 Decision bench voided under the S3 fault
 ----------------------------------------
