@@ -1,4 +1,4 @@
-"""Plot the code streams of one ramp run and one sine run of the whole converter.
+"""Print and plot the code streams of one ramp run and one sine run of the whole converter.
 
 Usage: python3 -m pinzel.plot RAMP_FOLDER SINE_FOLDER OUTPUT.png
 """
@@ -28,6 +28,10 @@ def main(argv):
     delay = measure.group_delay(response["frequency"], response["across"], sine.INPUT_FREQUENCY)
     wave, sample_times, sine_codes = read_codes(sine_folder / "sine.dat", sine.WARMUP, sine.CONVERSIONS)
     sine_vin = np.interp(sample_times - delay, wave["time"], wave["v(sdiff)"])
+
+    print("ramp codes  " + " ".join(map(str, ramp_codes)))
+    print("sine codes  " + " ".join(map(str, sine_codes)))
+    print("sine ideal  " + " ".join(map(str, measure.ideal_codes(sine_vin))))
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
     left.step(1e3 * ramp_vin, measure.ideal_codes(ramp_vin), where="post", color="0.7", label="ideal quantiser")

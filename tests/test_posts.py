@@ -314,13 +314,17 @@ def test_noise_without_temperature_fails(tmp_path, monkeypatch):
 
 # plot
 
-def test_plot_writes_png(tmp_path):
+def test_plot_writes_png_and_prints_streams(tmp_path, capsys):
     from pinzel import plot
     write_ramp(tmp_path)
     write_sine(tmp_path)
     output = tmp_path / "codes.png"
     plot.main([str(tmp_path), str(tmp_path), str(output)])
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    lines = {line[:10]: line[12:].split() for line in capsys.readouterr().out.splitlines() if "codes" in line or "ideal" in line}
+    ramp_codes = [int(code) for code in lines["ramp codes"]]
+    assert len(ramp_codes) == ramp.CONVERSIONS and ramp_codes[0] == 0 and ramp_codes[-1] == 15
+    assert lines["sine codes"] == lines["sine ideal"]
 
 
 def test_plot_without_sine_run_fails(tmp_path):
