@@ -6,7 +6,7 @@ Each design failure met while building Pinzel is kept here with its cause and it
 Offset bench lost two samples at slow_cold
 ------------------------------------------
 
-In a whole ``signoff run signoff/pinzel.toml`` on 2026-12-22, samples 17 and 24 of the offset bench at slow_cold stopped at the operating point ("Transient op failed, timestep too small"), with every node of the slice at NaN. The same deck converged once the flip-flop that loads D was removed, and also with the flip-flop held in reset.
+In a whole ``signoff run signoff/pinzel.toml`` of commit ec8f1bf on 2026-12-22, samples 17 and 24 of the offset bench at slow_cold stopped at the operating point ("Transient op failed, timestep too small"), with every node of the slice at NaN. The same deck converged once the flip-flop that loads D was removed, and also with the flip-flop held in reset.
 
 Cause. The kit flip-flop on D was left free, with its clock low and its reset released, so its slave latch is bistable. With some mismatch samples at slow_cold the Newton iteration, gmin stepping and source stepping all failed on that cell.
 

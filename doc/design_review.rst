@@ -9,6 +9,8 @@ The plan was reviewed before design work. The table keeps each finding with the 
    * - Name in the table
      - Command
    * - whole run
+     - ``.ci/run`` on a fresh clone of commit a8e9fd2, all four corners
+   * - first whole run
      - ``signoff run signoff/pinzel.toml`` on commit ec8f1bf, all four corners
    * - switch sweep
      - ``make review-switches`` (typical, slow_cold, slow_hot)
@@ -57,7 +59,7 @@ The plan was reviewed before design work. The table keeps each finding with the 
    * - Polarity not fixed
      - blocks ramp and sine rows if wrong
      - cell signs fixed, TAP1 next to REFN
-     - the decision bench checks the sign of D against the input. In the whole run the ramp showed all 16 codes in order at typical and fast_cold. At slow_hot and slow_cold the ramp's post stopped on a decision still changing at the old read instant (3.9 ns into the conversion). Read again at the encoder's register instant, the same waveforms give all 16 codes at both slow corners.
+     - the decision bench checks the sign of D against the input. In the whole run the ramp showed all 16 codes in order, with no code error, at all four corners. In the first whole run the ramp's post stopped at slow_hot and slow_cold on a decision still changing at the old read instant (3.9 ns into the conversion); the design notes keep that case.
    * - Ramp reads levels to 0.125 LSB
      - false fail on model agreement
      - agree bench refines levels by bisection
@@ -65,7 +67,7 @@ The plan was reviewed before design work. The table keeps each finding with the 
    * - CI time
      - over the 30-minute aim
      - faults aimed at short rows
-     - whole run. The spec check took 2999 s on 8 cores. The longest runs were the ramp at fast_cold (2450 s), the sine (1128 s) and an offset sample (185 s, 96 samples). The fault runs took 20 s. CI prints the time of every bench after the sign-off.
+     - whole run. The spec check took 3209 s on 8 cores. The longest runs were a ramp (2496 s, four corners), the sine (1082 s) and an offset sample (74 s, 96 samples). The fault runs took 22 s. CI prints the time of every bench after the sign-off.
    * - decision_time timed at the StrongARM outputs while D settles later after an opposite previous decision
      - a late D could pass the row
      - for an opposite previous decision the bench times the last crossing of D itself
