@@ -51,6 +51,7 @@ let sa = v(xslice.xlatch.op) - v(xslice.xlatch.on)
 compose expect values (-1) 1 (-1) 1 (-1) 1 (-1) 1
 compose opposite values 1 1 1 1 0 0 0 0
 let sr_worst = 0
+let sa_worst = 0
 let worst = 0
 let wrong = 0
 
@@ -89,35 +90,21 @@ foreach k 0 1 2 3 4 5 6 7
       let sr_worst = sr
     end
     let delay = tdec - tph2
+    if delay > worst
+      let worst = delay
+    end
   else
     let delay = tsa - tph2
-    let delay_sa = delay
-  end
-  if delay > worst
-    let worst = delay
+    if delay > sa_worst
+      let sa_worst = delay
+    end
   end
   echo "cycle $k delay_ns = $&delay"
 end
 
 * D does not move after a same-sign decision, so the worst SR delay is added there
-let tail_worst = 0
-foreach k 4 5 6 7
-  let tcycle = (8 * $k + 4) * 1e-9
-  let tend = tcycle + 3.95e-9
-  meas tran tph2 when v(ph2)=$&half rise=1 from=$&tcycle to=$&tend
-  let salevel = expect[$k] * half
-  * a search that finds no crossing keeps this value, the end of the cycle, so it can only slow the figure
-  let tsa = tend
-  let tdec = tend
-  if expect[$k] > 0
-    meas tran tsa when sa=$&salevel rise=last from=$&tph2 to=$&tend
-  else
-    meas tran tsa when sa=$&salevel fall=last from=$&tph2 to=$&tend
-  end
-  let delay = tsa - tph2 + sr_worst
-  if delay > worst
-    let worst = delay
-  end
+if sa_worst + sr_worst > worst
+  let worst = sa_worst + sr_worst
 end
 
 let worst_ns = worst * 1e9
