@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from pinzel import measure, ramp, sine  # noqa: E402
-from pinzel.conversions import PERIOD, read_codes  # noqa: E402
+from pinzel.conversions import PERIOD  # noqa: E402
 
 
 def main(argv):
@@ -21,13 +21,8 @@ def main(argv):
         raise SystemExit(__doc__.strip())
     ramp_folder, sine_folder, output = (Path(argument) for argument in argv)
 
-    wave, sample_times, ramp_codes = read_codes(ramp_folder / "ramp.dat", ramp.WARMUP, ramp.CONVERSIONS)
-    ramp_vin = np.interp(sample_times, wave["time"], wave["v(sdiff)"])
-
-    response = measure.read_wrdata(sine_folder / "input_ac.dat", ["across"])
-    delay = measure.group_delay(response["frequency"], response["across"], sine.INPUT_FREQUENCY)
-    wave, sample_times, sine_codes = read_codes(sine_folder / "sine.dat", sine.WARMUP, sine.CONVERSIONS)
-    sine_vin = np.interp(sample_times - delay, wave["time"], wave["v(sdiff)"])
+    ramp_vin, ramp_codes = ramp.conversions(ramp_folder)
+    _, delay, sine_vin, sine_codes = sine.conversions(sine_folder)
 
     print("ramp codes  " + " ".join(map(str, ramp_codes)))
     print("sine codes  " + " ".join(map(str, sine_codes)))

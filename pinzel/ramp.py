@@ -10,9 +10,13 @@ CONVERSIONS = 128
 LSB = 0.025
 
 
+def conversions(folder):
+    wave, sample_times, codes = read_codes(folder / "ramp.dat", WARMUP, CONVERSIONS)
+    return np.interp(sample_times, wave["time"], wave["v(sdiff)"]), codes
+
+
 def main():
-    wave, sample_times, codes = read_codes(run_folder() / "ramp.dat", WARMUP, CONVERSIONS)
-    vin = np.interp(sample_times, wave["time"], wave["v(sdiff)"])
+    vin, codes = conversions(run_folder())
 
     levels = measure.ramp_transition_levels(vin, codes)
     dnl, inl = measure.dnl_inl(levels)

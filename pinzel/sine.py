@@ -13,15 +13,19 @@ SUPPLIES = [("v(vdd)", "i(vdd)"), ("v(vdd)", "i(vclk)"), ("v(srefp)", "i(vrefp)"
             ("v(srefn)", "i(vrefn)"), ("v(sinp)", "i(bip)"), ("v(sinn)", "i(bin)")]
 
 
-def main():
-    folder = run_folder()
+def conversions(folder, extra=()):
+    """Codes, and the input each should match, delayed by the group delay of the input network."""
     response = measure.read_wrdata(folder / "input_ac.dat", ["across"])
     delay = measure.group_delay(response["frequency"], response["across"], INPUT_FREQUENCY)
+    wave, sample_times, codes = read_codes(folder / "sine.dat", WARMUP, CONVERSIONS, extra)
+    vin = np.interp(sample_times - delay, wave["time"], wave["v(sdiff)"])
+    return wave, delay, vin, codes
 
+
+def main():
     currents = sorted({current for _, current in SUPPLIES})
     levels = sorted({voltage for voltage, _ in SUPPLIES} - {"v(vdd)"})
-    wave, sample_times, codes = read_codes(folder / "sine.dat", WARMUP, CONVERSIONS, [*currents, *levels])
-    vin = np.interp(sample_times - delay, wave["time"], wave["v(sdiff)"])
+    wave, delay, vin, codes = conversions(run_folder(), [*currents, *levels])
     ideal = measure.ideal_codes(vin, LSB)
 
     supplies = [(wave[voltage], wave[current]) for voltage, current in SUPPLIES]
