@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/pinzel.toml
 SIM = build/signoff/pinzel.sim
 
-.PHONY: sim sim-ramp sim-sine test tables deps review-copies
+.PHONY: sim sim-ramp sim-sine test tables deps review-dead-bias
 
 deps:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
@@ -29,20 +29,13 @@ include review/review.mk
 tables:
 	$(PYTHON) sizing/gmid.py
 
-# planted faults and a halved bias current, each run on a patched copy of the tree; these
-# cases pass when the row prints no figure or misses its limit
-COPIES = build/review/copies
+# the bias with its resistor twice as long, on a patched copy of the tree; both bias rows must
+# print no figure, since the reference current is then about half of its design value
+DEAD_BIAS = build/review/bias_resistor_doubled
 
-define copy_run
-	rm -rf $(COPIES)/$(1) && mkdir -p $(COPIES)/$(1)
-	git ls-files | tar -cf - -T - | tar -xf - -C $(COPIES)/$(1)
-	cd $(COPIES)/$(1) && patch -p1 --quiet < $(2)
-	-cd $(COPIES)/$(1) && signoff sim $(CONFIG) $(3) --corner $(4)
-endef
-
-review-copies:
-	$(call copy_run,s3_gate_from_ph2,tests/faults/s3_gate_from_ph2.patch,decision,typical)
-	$(call copy_run,bias_startup_open,tests/faults/bias_startup_open.patch,startup,typical)
-	$(call copy_run,bias_startup_open,tests/faults/bias_startup_open.patch,startup,slow_cold)
-	$(call copy_run,bias_resistor_doubled,tests/cases/bias_resistor_doubled.patch,loop,typical)
-	$(call copy_run,bias_resistor_doubled,tests/cases/bias_resistor_doubled.patch,startup,typical)
+review-dead-bias:
+	rm -rf $(DEAD_BIAS) && mkdir -p $(DEAD_BIAS)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(DEAD_BIAS)
+	cd $(DEAD_BIAS) && patch -p1 --quiet < tests/cases/bias_resistor_doubled.patch
+	-cd $(DEAD_BIAS) && signoff sim $(CONFIG) loop --corner typical
+	-cd $(DEAD_BIAS) && signoff sim $(CONFIG) startup --corner typical

@@ -19,7 +19,9 @@ The plan was reviewed before design work. The table keeps each finding with the 
    * - SIN-width copy
      - ``make review-sin-width`` (typical, slow_cold, nominal devices)
    * - patched copies
-     - ``make review-copies``, each case on a patched copy of the tree
+     - each planted fault patch applied to a copy of the tree and its bench run once with ``signoff sim`` (S3 from PH2: decision at typical; open start-up drain: startup at typical and slow_cold)
+   * - halved bias
+     - ``make review-dead-bias``, the bias resistor twice its length on a copy of the tree
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +53,7 @@ The plan was reviewed before design work. The table keeps each finding with the 
    * - Dead bias passes both bias rows
      - two rows pass on a broken circuit
      - both benches print no figure unless the reference current is within 25% of design; settling is timed into 2% of design
-     - patched copies. With the bias resistor twice its length the reference current is 5.03 uA at typical, and neither the loop bench nor the start-up bench prints a figure. A zero-current .nodeset on a copy of the loop bench, tried once with the start-up drain open, still found the running state (10.72 uA), so the halved current stands in for that case.
+     - halved bias. With the bias resistor twice its length the reference current is 5.03 uA at typical, and neither the loop bench nor the start-up bench prints a figure. A zero-current .nodeset on a copy of the loop bench, tried once with the start-up drain open, still found the running state (10.72 uA), so the halved current stands in for that case.
    * - Sine reference not delayed
      - false fail or hidden fault
      - delay from an AC run of the input network, printed

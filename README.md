@@ -58,6 +58,6 @@ The plot is written by pinzel/plot.py, which `make sim` runs after its two simul
     make sim     # converter at typical on a slow ramp and a sine, code streams printed and plotted
     make test    # pytest and the whole sign-off, as CI runs it
 
-`make sim` writes build/pinzel_codes.png. The review runs outside CI are `make review` (switches, preamp margins, SIN-width copy) and `make review-copies` (planted faults and a halved bias current on patched copies); their results are kept in doc/design_review.rst.
+`make sim` writes build/pinzel_codes.png. The review runs outside CI are `make review` (switches, preamp margins, SIN-width copy) and `make review-dead-bias` (the bias at about half its current, on a patched copy); their results are kept in doc/design_review.rst.
 
 The sign-off needs the `signoff` tool on PATH, with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending.
