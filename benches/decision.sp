@@ -1,16 +1,19 @@
 pinzel decision: 6.25 mV overdrive after full-scale and 1.5 x full-scale inputs of either sign
 
+.include fourteen_slices.spice
 .param lsb=0.025
 
 vdd vdd 0 {vdd}
 
 xbias vdd 0 vbn vbp vcmi vcml pz_bias
 
-* phases through kit inverters
+* phases through kit inverters into the shared generator, loaded by the other fourteen slices
 vph1b ph1b 0 pulse(0 {vdd} 1.8n 50p 50p 2.15n 4n)
 vph2b ph2b 0 pulse({vdd} 0 2.0n 50p 50p 1.75n 4n)
-xinv1 ph1 ph1b vdd 0 sg13g2_inv_1
-xinv2 ph2 ph2b vdd 0 sg13g2_inv_1
+xinv1 ph1 ph1b vdd 0 sg13g2_inv_4
+xinv2 ph2 ph2b vdd 0 sg13g2_inv_4
+xphases vdd 0 ph1 ph2 s1b s2b s3b sin sref rst lclk pz_phases
+xothers vdd 0 vcmi vcml s1b s2b s3b sin sref rst lclk fourteen_slices
 
 * differential input per cycle: eight pairs of previous input, then test input
 * opposite previous decision: +8, -8, +12, -12 lsb; same previous decision: the same magnitudes
@@ -25,8 +28,10 @@ vdiff sdiff 0 pwl(
 + 56n 0.3     59.9n 0.3     60n  0.00625  64n    0.00625)
 bip sinp 0 v = 0.25 + v(sdiff)/2
 bin sinn 0 v = 0.25 - v(sdiff)/2
-rsp sinp inp 50
-rsn sinn inn 50
+
+* one slice's share of the converter's 50 ohm source while fifteen track together
+rsp sinp inp 750
+rsn sinn inn 750
 
 * threshold zero, taps through the ladder's largest tap resistance
 vrp srp 0 0.25
@@ -34,7 +39,7 @@ vrn srn 0 0.25
 rrp srp rp 525
 rrn srn rn 525
 
-xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
+xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml s1b s2b s3b sin sref rst lclk d pz_slice
 
 * flip-flop input as the decision's load, held in reset so the operating point has one solution
 xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
@@ -44,12 +49,16 @@ xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
+save v(d) v(ph2) v(lclk) v(xslice.xlatch.op) v(xslice.xlatch.on) v(xslice.lp) v(xslice.ln) v(vdd)
 tran 10p 64n
 let supply = v(vdd)
 let half = supply[0] / 2
 let sa = v(xslice.xlatch.op) - v(xslice.xlatch.on)
+let vlatch = v(xslice.lp) - v(xslice.ln)
 compose expect values (-1) 1 (-1) 1 (-1) 1 (-1) 1
 compose opposite values 1 1 1 1 0 0 0 0
+compose atlclk values 0 0 0 0 0 0 0 0
+let lsb = 0.025
 let sr_worst = 0
 let sa_worst = 0
 let worst = 0
@@ -65,38 +74,56 @@ foreach k 0 1 2 3 4 5 6 7
   end
 end
 
+* a failed search keeps the value it had, so each starts from -1 and a value left there is a wrong decision
 foreach k 0 1 2 3 4 5 6 7
   let tcycle = (8 * $k + 4) * 1e-9
   let tend = tcycle + 3.95e-9
+  let tph2 = -1
+  let tlclk = -1
+  let tsa = -1
+  let tdec = -1
   meas tran tph2 when v(ph2)=$&half rise=1 from=$&tcycle to=$&tend
-  meas tran dend find v(d) at=$&tend
-  let dsign = 2 * (dend gt half) - 1
-  if dsign ne expect[$k]
+  meas tran tlclk when v(lclk)=$&half rise=1 from=$&tcycle to=$&tend
+  if tph2 < 0 or tlclk < 0
     let wrong = wrong + 1
-  end
-  let salevel = expect[$k] * half
-  * a search that finds no crossing keeps this value, the end of the cycle, so it can only slow the figure
-  let tsa = tend
-  let tdec = tend
-  if expect[$k] > 0
-    meas tran tsa when sa=$&salevel rise=last from=$&tph2 to=$&tend
+    let delay = 0
   else
-    meas tran tsa when sa=$&salevel fall=last from=$&tph2 to=$&tend
-  end
-  if opposite[$k]
-    meas tran tdec when v(d)=$&half cross=last from=$&tph2 to=$&tend
-    let sr = tdec - tsa
-    if sr > sr_worst
-      let sr_worst = sr
+    meas tran vatl find vlatch at=$&tlclk
+    let atlclk[$k] = vatl
+    meas tran dend find v(d) at=$&tend
+    let dsign = 2 * (dend gt half) - 1
+    if dsign ne expect[$k]
+      let wrong = wrong + 1
     end
-    let delay = tdec - tph2
-    if delay > worst
-      let worst = delay
+    let salevel = expect[$k] * half
+    if expect[$k] > 0
+      meas tran tsa when sa=$&salevel rise=last from=$&tph2 to=$&tend
+    else
+      meas tran tsa when sa=$&salevel fall=last from=$&tph2 to=$&tend
     end
-  else
-    let delay = tsa - tph2
-    if delay > sa_worst
-      let sa_worst = delay
+    if tsa < 0
+      let wrong = wrong + 1
+      let tsa = tend
+    end
+    if opposite[$k]
+      meas tran tdec when v(d)=$&half cross=last from=$&tph2 to=$&tend
+      if tdec < 0
+        let wrong = wrong + 1
+        let tdec = tend
+      end
+      let sr = tdec - tsa
+      if sr > sr_worst
+        let sr_worst = sr
+      end
+      let delay = tdec - tph2
+      if delay > worst
+        let worst = delay
+      end
+    else
+      let delay = tsa - tph2
+      if delay > sa_worst
+        let sa_worst = delay
+      end
     end
   end
   echo "cycle $k delay_ns = $&delay"
@@ -107,8 +134,19 @@ if sa_worst + sr_worst > worst
   let worst = sa_worst + sr_worst
 end
 
+* gain to the latch input at lclk, and memory: half the change that the previous input's sign makes
+let gain = (atlclk[1] + atlclk[3] + atlclk[5] + atlclk[7] - atlclk[0] - atlclk[2] - atlclk[4] - atlclk[6]) / (2 * lsb)
+let mem200n = (atlclk[0] - atlclk[4]) / (2 * gain)
+let mem200p = (atlclk[5] - atlclk[1]) / (2 * gain)
+let mem300n = (atlclk[2] - atlclk[6]) / (2 * gain)
+let mem300p = (atlclk[7] - atlclk[3]) / (2 * gain)
+let memory = max(max(abs(mem200n), abs(mem200p)), max(abs(mem300n), abs(mem300p)))
+let memory_mv = memory * 1e3
 let worst_ns = worst * 1e9
 let sr_ns = sr_worst * 1e9
+echo "memory at 200 mV: $&mem200n $&mem200p V, at 300 mV: $&mem300n $&mem300p V"
+echo "gain_lclk = $&gain"
+echo "memory_mv = $&memory_mv"
 echo "sr_delay_ns = $&sr_ns"
 echo "wrong_decisions = $&wrong"
 if wrong = 0

@@ -1,5 +1,6 @@
 pinzel noise: slice noise in the compare phase and at the release of s3
 
+.include fourteen_slices.spice
 .param ph1v=0 ph2v=1
 
 vdd vdd 0 {vdd}
@@ -9,8 +10,8 @@ xbias vdd 0 vbn vbp vcmi vcml pz_bias
 * phases held static through kit inverters
 vph1b ph1b 0 {vdd * (1 - ph1v)}
 vph2b ph2b 0 {vdd * (1 - ph2v)}
-xinv1 ph1 ph1b vdd 0 sg13g2_inv_1
-xinv2 ph2 ph2b vdd 0 sg13g2_inv_1
+xinv1 ph1 ph1b vdd 0 sg13g2_inv_4
+xinv2 ph2 ph2b vdd 0 sg13g2_inv_4
 
 vdiff sdiff 0 0 ac 1
 bip sinp 0 v = 0.25 + v(sdiff)/2
@@ -24,7 +25,9 @@ brn srn 0 v = 0.25 - v(srdiff)/2
 rrp srp rp 525
 rrn srn rn 525
 
-xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
+xphases vdd 0 ph1 ph2 s1b s2b s3b sin sref rst lclk pz_phases
+xothers vdd 0 vcmi vcml s1b s2b s3b sin sref rst lclk fourteen_slices
+xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml s1b s2b s3b sin sref rst lclk d pz_slice
 
 * flip-flop input as the decision's load, held in reset so the operating point has one solution
 xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1

@@ -1,5 +1,6 @@
 pinzel offset: threshold search on one comparator slice
 
+.include fourteen_slices.spice
 .param vin=0 vrp=0.25 vrn=0.25
 
 vdd vdd 0 {vdd}
@@ -9,8 +10,8 @@ xbias vdd 0 vbn vbp vcmi vcml pz_bias
 * phases through kit inverters, PH1 high at the operating point
 vph1b ph1b 0 pulse(0 {vdd} 1.8n 50p 50p 2.15n 4n)
 vph2b ph2b 0 pulse({vdd} 0 2.0n 50p 50p 1.75n 4n)
-xinv1 ph1 ph1b vdd 0 sg13g2_inv_1
-xinv2 ph2 ph2b vdd 0 sg13g2_inv_1
+xinv1 ph1 ph1b vdd 0 sg13g2_inv_4
+xinv2 ph2 ph2b vdd 0 sg13g2_inv_4
 
 * input through 50 ohm, taps through the ladder's largest tap resistance
 vip sinp 0 {0.25 + vin/2}
@@ -22,7 +23,9 @@ vrn srn 0 {vrn}
 rrp srp rp 525
 rrn srn rn 525
 
-xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml ph1 ph2 d pz_slice
+xphases vdd 0 ph1 ph2 s1b s2b s3b sin sref rst lclk pz_phases
+xothers vdd 0 vcmi vcml s1b s2b s3b sin sref rst lclk fourteen_slices
+xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml s1b s2b s3b sin sref rst lclk d pz_slice
 
 * flip-flop input as the decision's load, held in reset
 * a flip-flop left free is bistable, and with mismatch the operating point then failed at slow_cold
