@@ -7,6 +7,7 @@ xs3 VCML S3B VCML VDD sg13_lv_pmos w=84u l=0.13u ng=28 as=16.86p ad=15.96p ps=10
 xsin vcm SIN vcm VSS sg13_lv_nmos w=224u l=0.13u ng=56 as=43.76p ad=42.56p ps=253.9u pd=245.3u ; sin pairs, channel at the input common mode
 xsref vcm SREF vcm VSS sg13_lv_nmos w=112u l=0.13u ng=28 as=22.48p ad=21.28p ps=131.2u pd=122.6u ; sref pairs, channel at the tap common mode
 xrst vout RST vout VSS sg13_lv_nmos w=224u l=0.25u ng=56 as=43.76p ad=42.56p ps=253.9u pd=245.3u ; reset fingers of both preamps, channel at the output level
+xrsth vdd RST vdd VDD sg13_lv_pmos w=224u l=0.13u ng=56 as=43.76p ad=42.56p ps=253.9u pd=245.3u ; bleed switches of both preamps
 xlclkn VSS LCLK VSS VSS sg13_lv_nmos w=21u l=0.13u ng=14 as=4.44p ad=3.99p ps=29.92u pd=26.32u ; latch tails
 xlclkp VDD LCLK VDD VDD sg13_lv_pmos w=42u l=0.13u ng=14 as=8.88p ad=7.98p ps=53.92u pd=47.32u ; latch reset devices
 vcm vcm VSS 0.25

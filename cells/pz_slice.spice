@@ -28,9 +28,9 @@ xs2n p2n S2B VCMI VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 
 xpre2 VDD VSS p2p p2n o2p o2n VBN VBP RST pz_preamp
 
-* c3, 100 ff, about five times the latch input in reset
-xc3p lp o2p cap_cmim w=8.16u l=8.16u
-xc3n ln o2n cap_cmim w=8.16u l=8.16u
+* c3, 80 ff, about four times the latch input in reset
+xc3p lp o2p cap_cmim w=7.3u l=7.3u
+xc3n ln o2n cap_cmim w=7.3u l=7.3u
 
 * s3, last to open and not stored
 xs3p lp S3B VCML VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; clears c3 within the phase
