@@ -2,14 +2,14 @@
 
 * tail and input pair
 xtail tail LCLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; wide, short: keeps the pair's source near ground while it integrates
-xinp xp INP tail VSS sg13_lv_nmos w=4.5u l=0.4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; wl 1.32 um2 gives 4.8 mV pair sigma at 3.9 mV um
-xinn xn INN tail VSS sg13_lv_nmos w=4.5u l=0.4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; matched to xinp
+xinp xp INP tail VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; wl 3 um2 gives 3.2 mV pair sigma at 3.9 mV um
+xinn xn INN tail VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; matched to xinp
 
 * cross-coupled inverters
-xlatn_on on op xp VSS sg13_lv_nmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; regeneration gm, small beside the pair's offset
-xlatn_op op on xn VSS sg13_lv_nmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xlatn_on
-xlatp_on on op VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the high side, pmos mismatch is divided by the pair gain
-xlatp_op op on VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to xlatp_on
+xlatn_on on op xp VSS sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; regeneration gm; area keeps its offset under the pair's
+xlatn_op op on xn VSS sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xlatn_on
+xlatp_on on op VDD VDD sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; holds the high side; area for matching
+xlatp_op op on VDD VDD sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matched to xlatp_on
 
 * reset switches
 xrst_on on LCLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 10 fF to vdd well inside 0.3 ns at ss

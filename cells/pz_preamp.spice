@@ -5,12 +5,12 @@ xm1 OUTN INP tail VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xm2 OUTP INN tail VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matched to xm1
 
 * diode loads
-xml1 VDD VDD OUTN VSS sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate on vdd, l 0.25 so the gain is a geometry ratio
-xml2 VDD VDD OUTP VSS sg13_lv_nmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to xml1
+xml1 VDD VDD OUTN VSS sg13_lv_nmos w=0.8u l=0.25u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; gate on vdd, l 0.25 so the gain is a geometry ratio
+xml2 VDD VDD OUTP VSS sg13_lv_nmos w=0.8u l=0.25u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; matched to xml1
 
 * bleeds, switched off while rst is high so the loads carry the whole branch
-xmb1 bln VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; six bias units, 60 of the 80 ua branch, so the diode's overdrive halves
-xmb2 blp VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; matched to xmb1
+xmb1 bln VBP VDD VDD sg13_lv_pmos w=12.8u l=0.5u ng=8 as=2.912p ad=2.432p ps=19.64u pd=15.84u ; 6.4 bias units, 64 of the 80 ua branch, so the diode's overdrive halves
+xmb2 blp VBP VDD VDD sg13_lv_pmos w=12.8u l=0.5u ng=8 as=2.912p ad=2.432p ps=19.64u pd=15.84u ; matched to xmb1
 xmh1 bln RST OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drain-side switch keeps the bleed's gate and source as in the bias replica
 xmh2 blp RST OUTP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xmh1
 
