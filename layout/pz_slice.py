@@ -1,0 +1,585 @@
+import os
+import sys
+import tempfile
+
+import gdstk
+
+# devices: name, model, terminals (d g s for a MOS, top plate then bottom plate for cap_cmim), w, l, ng
+SLICE = [
+    ("sinp", "nmos", "ap SIN INP", 8, 0.13, 2),
+    ("sinn", "nmos", "an SIN INN", 8, 0.13, 2),
+    ("srefp", "nmos", "ap SREF RP", 4, 0.13, 1),
+    ("srefn", "nmos", "an SREF RN", 4, 0.13, 1),
+    ("c1p", "cmim", "p1n ap", 10, 10, 1),
+    ("c1n", "cmim", "p1p an", 10, 10, 1),
+    ("s1p", "pmos", "p1p S1B VCMI", 12, 0.13, 4),
+    ("s1n", "pmos", "p1n S1B VCMI", 12, 0.13, 4),
+    ("c2p", "cmim", "p2p o1p", 6.32, 6.32, 1),
+    ("c2n", "cmim", "p2n o1n", 6.32, 6.32, 1),
+    ("s2p", "pmos", "p2p S2B VCMI", 2, 0.13, 1),
+    ("s2n", "pmos", "p2n S2B VCMI", 2, 0.13, 1),
+    ("c3p", "cmim", "lp o2p", 8.16, 8.16, 1),
+    ("c3n", "cmim", "ln o2n", 8.16, 8.16, 1),
+    ("s3p", "pmos", "lp S3B VCML", 3, 0.13, 1),
+    ("s3n", "pmos", "ln S3B VCML", 3, 0.13, 1),
+]
+
+PREAMP = [
+    ("m1", "nmos", "OUTN INP tail", 8, 0.13, 2),
+    ("m2", "nmos", "OUTP INN tail", 8, 0.13, 2),
+    ("ml1", "nmos", "VDD VDD OUTN", 1, 0.25, 1),
+    ("ml2", "nmos", "VDD VDD OUTP", 1, 0.25, 1),
+    ("mb1", "pmos", "bln VBP VDD", 8, 0.5, 4),
+    ("mb2", "pmos", "blp VBP VDD", 8, 0.5, 4),
+    ("mf1", "nmos", "bln VDD OUTN", 4, 0.25, 1),
+    ("mf2", "nmos", "blp VDD OUTP", 4, 0.25, 1),
+    ("mr1", "nmos", "VDD RST OUTN", 4, 0.25, 1),
+    ("mr2", "nmos", "VDD RST OUTP", 4, 0.25, 1),
+    ("mt", "nmos", "tail VBN VSS", 24, 0.5, 12),
+]
+
+LATCH = [
+    ("tail", "nmos", "tail LCLK VSS", 1.5, 0.13, 1),
+    ("inp", "nmos", "xp INP tail", 4.5, 0.4, 1),
+    ("inn", "nmos", "xn INN tail", 4.5, 0.4, 1),
+    ("latn_on", "nmos", "on op xp", 3, 0.25, 1),
+    ("latn_op", "nmos", "op on xn", 3, 0.25, 1),
+    ("latp_on", "pmos", "on op VDD", 1, 0.13, 1),
+    ("latp_op", "pmos", "op on VDD", 1, 0.13, 1),
+    ("rst_on", "pmos", "on LCLK VDD", 1, 0.13, 1),
+    ("rst_op", "pmos", "op LCLK VDD", 1, 0.13, 1),
+    ("rst_xp", "pmos", "xp LCLK VDD", 0.5, 0.13, 1),
+    ("rst_xn", "pmos", "xn LCLK VDD", 0.5, 0.13, 1),
+    ("buf1p_on", "pmos", "onb on VDD", 1, 0.13, 1),
+    ("buf1n_on", "nmos", "onb on VSS", 0.3, 0.13, 1),
+    ("buf1p_op", "pmos", "opb op VDD", 1, 0.13, 1),
+    ("buf1n_op", "nmos", "opb op VSS", 0.3, 0.13, 1),
+    ("buf2p_on", "pmos", "setb onb VDD", 0.6, 0.13, 1),
+    ("buf2n_on", "nmos", "setb onb VSS", 0.8, 0.13, 1),
+    ("buf2p_op", "pmos", "resetb opb VDD", 0.6, 0.13, 1),
+    ("buf2n_op", "nmos", "resetb opb VSS", 0.8, 0.13, 1),
+    ("srp_d1", "pmos", "D setb VDD", 1, 0.13, 1),
+    ("srp_d2", "pmos", "D DB VDD", 0.5, 0.13, 1),
+    ("srn_d1", "nmos", "D DB srd", 1.2, 0.13, 1),
+    ("srn_d2", "nmos", "srd setb VSS", 1.2, 0.13, 1),
+    ("srp_db1", "pmos", "DB resetb VDD", 1, 0.13, 1),
+    ("srp_db2", "pmos", "DB D VDD", 0.5, 0.13, 1),
+    ("srn_db1", "nmos", "DB D srdb", 1.2, 0.13, 1),
+    ("srn_db2", "nmos", "srdb resetb VSS", 1.2, 0.13, 1),
+]
+
+# how the blocks connect, in the order of the schematic's ports
+PREAMP_PORTS = "VDD VSS INP INN OUTP OUTN VBN VBP RST"
+LATCH_PORTS = "VDD VSS INP INN LCLK D DB"
+INSTANCES = [
+    ("pre1", PREAMP, PREAMP_PORTS, "VDD VSS p1p p1n o1p o1n VBN VBP RST"),
+    ("pre2", PREAMP, PREAMP_PORTS, "VDD VSS p2p p2n o2p o2n VBN VBP RST"),
+    ("lat", LATCH, LATCH_PORTS, "VDD VSS lp ln LCLK D db"),
+]
+
+# devices drawn as several parallel units, for common centroid and the mirror
+SPLIT = {"pre1.m1": 2, "pre1.m2": 2, "pre1.mt": 2, "pre2.m1": 2, "pre2.m2": 2, "pre2.mt": 2,
+         "lat.tail": 2, "lat.inp": 2, "lat.inn": 2}
+
+# dummy capacitors at the array edges: width, and the capacitor whose length they take
+DUMMY_WIDTH = 2.5
+
+# rows from the input edge to the output edge; units left of "|" are placed toward the centre
+# line, those right of it are mirrored
+ROWS = [
+    ("n", "sinp srefp | srefn sinn"),
+    ("c", "dummy:c1p c1p | c1n dummy:c1n"),
+    ("p", "s1p | s1n"),
+    ("n", "pre1.mt.0 | pre1.mt.1"),
+    ("n", "pre1.m1.0 pre1.m2.0 | pre1.m2.1 pre1.m1.1"),
+    ("n", "pre1.mr1 pre1.mf1 pre1.ml1 | pre1.ml2 pre1.mf2 pre1.mr2"),
+    ("p", "pre1.mb1 | pre1.mb2"),
+    ("c", "dummy:c2p c2p | c2n dummy:c2n"),
+    ("p", "s2p | s2n"),
+    ("n", "pre2.mt.0 | pre2.mt.1"),
+    ("n", "pre2.m1.0 pre2.m2.0 | pre2.m2.1 pre2.m1.1"),
+    ("n", "pre2.mr1 pre2.mf1 pre2.ml1 | pre2.ml2 pre2.mf2 pre2.mr2"),
+    ("p", "pre2.mb1 | pre2.mb2"),
+    ("c", "dummy:c3p c3p | c3n dummy:c3n"),
+    ("p", "s3p | s3n"),
+    ("n", "lat.inp.0 lat.inn.0 lat.tail.0 | lat.tail.1 lat.inn.1 lat.inp.1"),
+    ("n", "lat.latn_on | lat.latn_op"),
+    ("p", "lat.rst_xp lat.rst_on lat.latp_on | lat.latp_op lat.rst_op lat.rst_xn"),
+    ("n", "lat.buf1n_on lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op lat.buf1n_op"),
+    ("p", "lat.buf1p_on lat.buf2p_on lat.srp_d1 lat.srp_d2 | lat.srp_db2 lat.srp_db1 lat.buf2p_op lat.buf1p_op"),
+]
+
+# the timing and bias bus crosses the slice above this row, away from C1 and C3
+BUS_ROW = 6
+BUS_NETS = ["VBN", "VBP", "VCMI", "VCML", "RST", "S1B", "S2B", "S3B", "SIN", "SREF", "LCLK"]
+EDGE_NETS = {"INP": 0, "INN": 0}
+PORTS = "VDD VSS INP INN RP RN VBN VBP VCMI VCML S1B S2B S3B SIN SREF RST LCLK D".split()
+MIRROR_NETS = [("ap", "an"), ("p1p", "p1n"), ("p2p", "p2n"), ("o1p", "o1n"), ("o2p", "o2n"),
+               ("lp", "ln"), ("INP", "INN"), ("RP", "RN")]
+
+# layers
+ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
+VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+PSD, NWELL = (14, 0), (31, 0)
+PIN = {METAL3: (30, 2), METAL4: (50, 2)}
+DROPPED = {(8, 2), (5, 2), (31, 2), (63, 0), (32, 0), (40, 0)}
+
+# rules used by the drawing
+GRID = 0.005
+VIA = 0.19
+WIRE = 0.2
+TRACK_PITCH = 0.46
+TRUNK_PITCH = 0.5
+DEVICE_GAP = 0.4
+CAP_GAP = 1.2
+CENTRE_GAP = 0.8
+RAIL = 2.0
+EDGE = 1.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def flat_devices():
+    devices = {}
+    for name, model, pins, w, l, ng in SLICE:
+        devices[name] = (model, pins.split(), w, l, ng)
+    for instance, table, ports, nets in INSTANCES:
+        mapping = dict(zip(ports.split(), nets.split()))
+        for name, model, pins, w, l, ng in table:
+            local = [mapping.get(p, f"{instance}.{p}") for p in pins.split()]
+            devices[f"{instance}.{name}"] = (model, local, w, l, ng)
+    return devices
+
+
+def units(devices):
+    """Every drawn unit with its kit parameters and nets."""
+    result = {}
+    for name, (model, pins, w, l, ng) in devices.items():
+        count = SPLIT.get(name, 1)
+        if model == "cmim":
+            result[name] = (model, pins, w, l, 1)
+            result["dummy:" + name] = (model, ["VSS", "VSS"], DUMMY_WIDTH, l, 1)
+            continue
+        unit_ng = ng // count if ng % count == 0 else ng
+        for k in range(count):
+            key = name if count == 1 else f"{name}.{k}"
+            result[key] = (model, pins, w / count, l, unit_ng)
+    return result
+
+
+def kit_cells(unit_table, folder):
+    """Kit PCells for every distinct unit, written to one GDS and read back with gdstk."""
+    kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+    sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
+    scratch = os.path.join(folder, "pcell_tmp")
+    os.makedirs(scratch, exist_ok=True)
+    tempfile.tempdir = scratch
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    names = {}
+    specs = {}
+    for model, pins, w, l, ng in unit_table.values():
+        key = (model, snap(w), snap(l), ng)
+        if key in names:
+            continue
+        name = f"{model}_w{key[1]:g}_l{key[2]:g}_ng{ng}".replace(".", "p")
+        specs[name] = key
+        names[key] = name
+    for (model, w, l, ng), name in sorted(names.items(), key=lambda item: item[1]):
+        if model == "cmim":
+            params = {"w": f"{w:g}u", "l": f"{l:g}u"}
+        else:
+            params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}
+        cell = layout.create_cell(model, "SG13_dev", params)
+        cell.flatten(True)
+        copy = layout.create_cell(name)
+        copy.copy_shapes(cell)
+    for tap in ("ptap1", "ntap1"):
+        cell = layout.create_cell(tap, "SG13_dev", {"w": "1u", "l": "0.78u"})
+        cell.flatten(True)
+        copy = layout.create_cell(tap + "_unit")
+        copy.copy_shapes(cell)
+    path = os.path.join(folder, "kit_units.gds")
+    layout.write(path)
+    library = gdstk.read_gds(path)
+    cells = {cell.name: cell for cell in library.cells}
+    return {key: cells[name] for key, name in names.items()}, cells
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def via(self, layer, x, y, size=VIA):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, source, dx, dy, flip=False, width=0.0):
+        for polygon in source.polygons:
+            if (polygon.layer, polygon.datatype) in DROPPED:
+                continue
+            copy = polygon.copy()
+            if flip:
+                copy.mirror((0, 0), (0, 1))
+                copy.translate(width, 0)
+            copy.translate(dx, dy)
+            self.cell.add(copy)
+
+
+def mos_terminals(source, model, pins, h):
+    """Strip centres and the gate geometry of one kit MOS cell, in its own frame."""
+    strips = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                     for p in source.polygons if (p.layer, p.datatype) == METAL1})
+    fingers = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                      for p in source.polygons if (p.layer, p.datatype) == GATPOLY})
+    activ = max(p.bounding_box()[1][0] for p in source.polygons if (p.layer, p.datatype) == ACTIV)
+    drain, gate, source_net = pins
+    terminals = [(x, h / 2, source_net if i % 2 == 0 else drain, "sd") for i, x in enumerate(strips)]
+    gate_x = activ + 0.26
+    terminals.append((gate_x, h + 0.355, gate, "gate"))
+    return terminals, fingers, activ
+
+
+def draw_mos(drawing, source, unit, x0, y0, flip):
+    model, pins, w, l, ng = unit
+    h = w / ng
+    terminals, fingers, activ = mos_terminals(source, model, pins, h)
+    width = activ + 0.41
+
+    def fx(x):
+        return x0 + (width - x if flip else x)
+
+    drawing.place(source, x0, y0, flip, width)
+
+    # gate: poly bar over the finger ends, contacts, metal bar out to the gate's via
+    half = l / 2
+    reach = max(half, 0.15)
+    drawing.box(GATPOLY, fx(fingers[0] - reach), y0 + h + 0.1, fx(fingers[-1] + reach), y0 + h + 0.53)
+    for x in fingers:
+        drawing.box(CONT, fx(x - 0.08), y0 + h + 0.275, fx(x + 0.08), y0 + h + 0.435)
+    drawing.box(METAL1, fx(fingers[0] - 0.13), y0 + h + 0.245, fx(activ + 0.26 + 0.145), y0 + h + 0.465)
+
+    placed = []
+    for x, y, net, kind in terminals:
+        xx = fx(x)
+        pad = 0.105 if kind == "gate" or h >= 0.6 else 0.17
+        drawing.box(METAL1, xx - 0.145, y0 + y - pad, xx + 0.145, y0 + y + pad)
+        drawing.via(VIA1, xx, y0 + y)
+        placed.append((snap(xx), snap(y0 + y), net))
+    return placed, width, h + 0.53
+
+
+def cap_geometry(unit):
+    model, pins, w, l, ng = unit
+    top_x = min(0.6 + w * 0.7, 0.6 + w - 1.01)
+    if top_x - 1.0 < 0.61:
+        top_x = 0.6 + w / 2
+    top_x = snap(top_x)
+    bottom_x = 0.6 + min(0.6, w * 0.25)
+    island_y = l + 1.2 + 0.5 + 0.31
+    return top_x, bottom_x, island_y
+
+
+def draw_cap(drawing, source, unit, x0, y0, flip):
+    model, pins, w, l, ng = unit
+    width = w + 1.2
+    top_x, bottom_x, island_y = cap_geometry(unit)
+
+    def fx(x):
+        return x0 + (width - x if flip else x)
+
+    drawing.place(source, x0 + (0.6 if not flip else 0), y0 + 0.6, flip, w + 0.6 if flip else 0)
+    top_net, bottom_net = pins
+    xt, xb = fx(top_x), fx(bottom_x)
+
+    # top plate up to an island on Metal5, then down to Metal4
+    drawing.box(TOPMETAL1, xt - 1.0, y0 + l - 1.0, xt + 1.0, y0 + island_y + 1.0)
+    drawing.box(METAL5, xt - 0.31, y0 + island_y - 0.31, xt + 0.31, y0 + island_y + 0.31)
+    drawing.via(TOPVIA1, xt, y0 + island_y, 0.42)
+    drawing.via(VIA4, xt, y0 + island_y)
+    drawing.box(METAL4, xt - 0.145, y0 + island_y - 0.145, xt + 0.145, y0 + island_y + 0.145)
+
+    # bottom plate through its margin above the MIM
+    yb = y0 + l + 0.9
+    drawing.via(VIA4, xb, yb)
+    drawing.box(METAL4, xb - 0.145, yb - 0.145, xb + 0.145, yb + 0.145)
+    placed = [(snap(xt), snap(y0 + island_y), top_net), (snap(xb), snap(yb), bottom_net)]
+    return placed, width, island_y + 1.0
+
+
+
+
+def net_channels(unit_table):
+    channels = {}
+    for index, (kind, text) in enumerate(ROWS):
+        for name in text.replace("|", " ").split():
+            for net in unit_table[name][1]:
+                channels.setdefault(net, set()).add(index)
+    for net in BUS_NETS:
+        channels.setdefault(net, set()).add(BUS_ROW)
+    for net, index in EDGE_NETS.items():
+        channels.setdefault(net, set()).add(index)
+    return channels
+
+
+def assign_trunks(channels):
+    """Trunk column and side for every net that spans channels; mirrored pairs share a column."""
+    spans = {net: (min(c), max(c)) for net, c in channels.items()
+             if len(c) > 1 and net not in ("VDD", "VSS")}
+    used = []  # per column: {"left": [spans], "right": [spans]}
+
+    def free(column, side, span):
+        return all(span[1] < a or b < span[0] for a, b in used[column][side])
+
+    def take(sides, span):
+        for column in range(100):
+            if column == len(used):
+                used.append({"left": [], "right": []})
+            for choice in sides:
+                if all(free(column, side, span) for side in choice):
+                    for side in choice:
+                        used[column][side].append(span)
+                    return column, choice
+        raise RuntimeError("no trunk column")
+
+    trunks = {}
+    paired = set()
+    for left, right in MIRROR_NETS:
+        if left in spans and right in spans:
+            span = (min(spans[left][0], spans[right][0]), max(spans[left][1], spans[right][1]))
+            column, _ = take([("left", "right")], span)
+            trunks[left] = (column, "left")
+            trunks[right] = (column, "right")
+            paired |= {left, right}
+    for net in sorted(set(spans) - paired, key=lambda n: (spans[n][0], n)):
+        column, choice = take([("left",), ("right",)], spans[net])
+        trunks[net] = (column, choice[0])
+    return trunks, len(used)
+
+
+def pack(intervals):
+    """Left-edge packing of horizontal wires into tracks."""
+    tracks = []
+    result = {}
+    for net, (x0, x1) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(tracks):
+            if end + 0.25 <= x0:
+                tracks[index] = x1
+                result[net] = index
+                break
+        else:
+            result[net] = len(tracks)
+            tracks.append(x1)
+    return result, len(tracks)
+
+
+def draw_taps(drawing, kind, x0, x1, y, width):
+    drawing.box(ACTIV, x0, y, x1, y + 0.78)
+    count = int((x1 - x0 - 0.28 - 0.16) // 0.36) + 1
+    for k in range(count):
+        cx = x0 + 0.14 + k * 0.36
+        drawing.box(CONT, cx, y + 0.31, cx + 0.16, y + 0.47)
+    drawing.box(METAL1, x0 + 0.09, y + 0.26, x1 - 0.09, y + 0.52)
+    if kind == "n":
+        drawing.box(PSD, x0 - 0.03, y - 0.03, x1 + 0.03, y + 0.81)
+        rail_x = RAIL / 2
+    else:
+        rail_x = width - RAIL / 2
+    for dx in (-0.3, 0.3):
+        cx, cy = rail_x + dx, y + 0.39
+        drawing.via(VIA1, cx, cy)
+        drawing.via(VIA2, cx, cy)
+        drawing.via(VIA3, cx, cy)
+        drawing.box(METAL2, cx - 0.15, cy - 0.3, cx + 0.15, cy + 0.3)
+        drawing.box(METAL3, cx - 0.15, cy - 0.3, cx + 0.15, cy + 0.3)
+
+
+def label(drawing, layer, net, x0, y0, x1, y1):
+    pin = PIN[layer]
+    drawing.box(pin, x0, y0, x1, y1)
+    drawing.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=pin[1]))
+
+
+def build(out_path):
+    folder = os.path.dirname(out_path) or "."
+    os.makedirs(folder, exist_ok=True)
+    unit_table = units(flat_devices())
+    kit, _ = kit_cells(unit_table, folder)
+
+    def kit_cell(unit):
+        model, pins, w, l, ng = unit
+        return kit[(model, snap(w), snap(l), ng)]
+
+    def unit_width(unit):
+        model, pins, w, l, ng = unit
+        if model == "cmim":
+            return w + 1.2
+        source = kit_cell(unit)
+        activ = max(p.bounding_box()[1][0] for p in source.polygons if (p.layer, p.datatype) == ACTIV)
+        return activ + 0.41
+
+    channels = net_channels(unit_table)
+    trunks, columns = assign_trunks(channels)
+    band = 2 * (0.4 + columns * TRUNK_PITCH) + 0.6
+
+    parsed = []
+    half = 0.0
+    for kind, text in ROWS:
+        left, right = (part.split() for part in text.split("|"))
+        gap = CAP_GAP if kind == "c" else DEVICE_GAP
+        inner = band / 2 if kind == "c" else CENTRE_GAP / 2
+        parsed.append((kind, left, right, gap, inner))
+        for side in (left, right):
+            half = max(half, inner + sum(unit_width(unit_table[u]) + gap for u in side))
+    half = snap(half + RAIL + EDGE)
+    width = 2 * half
+    centre = half
+
+    def trunk_x(net):
+        column, side = trunks[net]
+        offset = 0.4 + column * TRUNK_PITCH
+        return snap(centre - offset if side == "left" else centre + offset)
+
+    # rows drawn at their own origin; devices sit above the tap strip
+    rows = []
+    for index, (kind, left, right, gap, inner) in enumerate(parsed):
+        drawing = Drawing(f"row{index}")
+        base = 0.0 if kind == "c" else 0.78 + (0.9 if kind == "p" else 0.7)
+        terminals = []
+        top = 0.0
+        placements = [(name, True) for name in right]
+        x = centre - inner
+        lefts = []
+        for name in reversed(left):
+            x -= unit_width(unit_table[name])
+            lefts.append((name, x))
+            x -= gap
+        x = centre + inner
+        rights = []
+        for name in right:
+            rights.append((name, x))
+            x += unit_width(unit_table[name]) + gap
+        del placements
+        for (name, x0), flip in [(item, False) for item in lefts] + [(item, True) for item in rights]:
+            unit = unit_table[name]
+            draw = draw_cap if unit[0] == "cmim" else draw_mos
+            placed, _, height = draw(drawing, kit_cell(unit), unit, x0, base, flip)
+            layer = METAL4 if unit[0] == "cmim" else METAL2
+            terminals += [(px, py, net, layer) for px, py, net in placed]
+            top = max(top, base + height)
+        xs = [x0 for _, x0 in lefts] + [x0 + unit_width(unit_table[n]) for n, x0 in rights]
+        extent = (min(xs), max(xs))
+        if kind == "p":
+            drawing.box(PSD, extent[0] - 0.3, base - 0.3, extent[1] + 0.3, top + 0.05)
+        rows.append({"kind": kind, "drawing": drawing, "terminals": terminals, "top": top,
+                     "extent": extent})
+
+    # tracks in the channel above each row
+    for index, row in enumerate(rows):
+        spans = {}
+        for px, py, net, layer in row["terminals"]:
+            spans.setdefault(net, []).append(px)
+        for net, members in channels.items():
+            if index in members:
+                spans.setdefault(net, [])
+        intervals = {}
+        for net, xs in spans.items():
+            xs = list(xs)
+            if net in trunks:
+                xs.append(trunk_x(net))
+            if net == "VSS":
+                xs.append(RAIL / 2)
+            if net == "VDD":
+                xs.append(width - RAIL / 2)
+            if (index == BUS_ROW and net in BUS_NETS) or EDGE_NETS.get(net) == index:
+                xs += [0.145, width - 0.145]
+            x0, x1 = min(xs) - 0.145, max(xs) + 0.145
+            if x1 - x0 < 1.0:
+                x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
+            intervals[net] = (x0, x1)
+        slots, count = pack(intervals)
+        row["intervals"] = intervals
+        row["slots"] = slots
+        row["tracks"] = count
+
+    # stack rows and channels
+    top_cell = gdstk.Cell("pz_slice")
+    final = Drawing("pz_slice")
+    final.cell = top_cell
+    y = 1.0
+    track_y = {}
+    for index, row in enumerate(rows):
+        row["y"] = y
+        first = y + row["top"] + 0.55
+        for net, slot in row["slots"].items():
+            track_y[(net, index)] = snap(first + slot * TRACK_PITCH)
+        y = first + (row["tracks"] - 1) * TRACK_PITCH + 0.6
+        if index + 1 < len(rows) and rows[index + 1]["kind"] == "p":
+            y += 0.3
+    height = snap(y + 0.5)
+
+    for index, row in enumerate(rows):
+        y0 = row["y"]
+        top_cell.add(gdstk.Reference(row["drawing"].cell, (0, y0)))
+        kind = row["kind"]
+        if kind in "np":
+            x0, x1 = row["extent"]
+            if kind == "n":
+                draw_taps(final, kind, 0.4, x1 + 0.3, y0, width)
+            else:
+                draw_taps(final, kind, x0 - 0.3, width - 0.4, y0, width)
+                final.box(NWELL, x0 - 0.6, y0 - 0.3, width, y0 + row["top"] + 0.35)
+        for px, py, net, layer in row["terminals"]:
+            ty = track_y[(net, index)]
+            final.box(layer, px - WIRE / 2, y0 + py - 0.145, px + WIRE / 2, ty + 0.145)
+            final.via(VIA2 if layer == METAL2 else VIA3, px, ty)
+        for net, (x0, x1) in row["intervals"].items():
+            ty = track_y[(net, index)]
+            final.box(METAL3, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
+            if net == "VSS":
+                final.via(VIA3, RAIL / 2, ty)
+            if net == "VDD":
+                final.via(VIA3, width - RAIL / 2, ty)
+
+    for net in trunks:
+        ys = [track_y[(net, index)] for index in channels[net]]
+        x = trunk_x(net)
+        final.box(METAL4, x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
+        for ty in ys:
+            final.via(VIA3, x, ty)
+
+    final.box(METAL4, 0, 0, RAIL, height)
+    final.box(METAL4, width - RAIL, 0, width, height)
+    label(final, METAL4, "VSS", 0.2, height / 2 - 1, RAIL - 0.2, height / 2 + 1)
+    label(final, METAL4, "VDD", width - RAIL + 0.2, height / 2 - 1, width - 0.2, height / 2 + 1)
+
+    for net in PORTS:
+        if net in ("VDD", "VSS"):
+            continue
+        index = BUS_ROW if net in BUS_NETS else EDGE_NETS.get(net, min(channels[net]))
+        ty = track_y[(net, index)]
+        x0, x1 = rows[index]["intervals"][net]
+        if net in BUS_NETS or net in EDGE_NETS:
+            x0 = RAIL + 0.3
+        label(final, METAL3, net, x0 + 0.05, ty - 0.1, x0 + 0.95, ty + 0.1)
+
+    top_cell.flatten()
+    library = gdstk.Library("pz_slice", unit=1e-6, precision=1e-9)
+    library.add(top_cell)
+    library.write_gds(out_path)
+    print(f"pz_slice {width:.2f} x {height:.2f} um, {len(unit_table)} units, {columns} trunk columns")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pz_slice.gds")
