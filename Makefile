@@ -39,3 +39,16 @@ review-dead-bias:
 	cd $(DEAD_BIAS) && patch -p1 --quiet < tests/cases/bias_resistor_doubled.patch
 	-cd $(DEAD_BIAS) && signoff sim $(CONFIG) loop --corner typical
 	-cd $(DEAD_BIAS) && signoff sim $(CONFIG) startup --corner typical
+
+# pz_slice layout: gdstk from PyPI beside the klayout module of $(PYTHON_EXE), which makes the kit's PCells
+PYTHON_EXE ?= python3
+LAYOUT_VENV = build/venv
+
+.PHONY: layout
+
+$(LAYOUT_VENV)/bin/python:
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_VENV)/bin/pip install --quiet gdstk
+
+layout: $(LAYOUT_VENV)/bin/python
+	$(LAYOUT_VENV)/bin/python layout/pz_slice.py build/layout/pz_slice.gds

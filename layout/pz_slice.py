@@ -92,21 +92,21 @@ ROWS = [
     ("p", "s1p | s1n"),
     ("n", "pre1.mt.0 | pre1.mt.1"),
     ("n", "pre1.m1.0 pre1.m2.0 | pre1.m2.1 pre1.m1.1"),
-    ("n", "pre1.mr1 pre1.mf1 pre1.ml1 | pre1.ml2 pre1.mf2 pre1.mr2"),
-    ("p", "pre1.mb1 | pre1.mb2"),
+    ("n", "pre1.mr2 pre1.mf2 pre1.ml2 | pre1.ml1 pre1.mf1 pre1.mr1"),
+    ("p", "pre1.mb2 | pre1.mb1"),
     ("c", "dummy:c2p c2p | c2n dummy:c2n"),
     ("p", "s2p | s2n"),
     ("n", "pre2.mt.0 | pre2.mt.1"),
     ("n", "pre2.m1.0 pre2.m2.0 | pre2.m2.1 pre2.m1.1"),
-    ("n", "pre2.mr1 pre2.mf1 pre2.ml1 | pre2.ml2 pre2.mf2 pre2.mr2"),
-    ("p", "pre2.mb1 | pre2.mb2"),
+    ("n", "pre2.mr2 pre2.mf2 pre2.ml2 | pre2.ml1 pre2.mf1 pre2.mr1"),
+    ("p", "pre2.mb2 | pre2.mb1"),
     ("c", "dummy:c3p c3p | c3n dummy:c3n"),
     ("p", "s3p | s3n"),
     ("n", "lat.inp.0 lat.inn.0 lat.tail.0 | lat.tail.1 lat.inn.1 lat.inp.1"),
-    ("n", "lat.latn_on | lat.latn_op"),
-    ("p", "lat.rst_xp lat.rst_on lat.latp_on | lat.latp_op lat.rst_op lat.rst_xn"),
-    ("n", "lat.buf1n_on lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op lat.buf1n_op"),
-    ("p", "lat.buf1p_on lat.buf2p_on lat.srp_d1 lat.srp_d2 | lat.srp_db2 lat.srp_db1 lat.buf2p_op lat.buf1p_op"),
+    ("n", "lat.buf1n_on lat.latn_on | lat.latn_op lat.buf1n_op"),
+    ("p", "lat.buf1p_on lat.rst_xp lat.rst_on lat.latp_on | lat.latp_op lat.rst_op lat.rst_xn lat.buf1p_op"),
+    ("n", "lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op"),
+    ("p", "lat.buf2p_on lat.srp_d1 lat.srp_d2 | lat.srp_db2 lat.srp_db1 lat.buf2p_op"),
 ]
 
 # the timing and bias bus crosses the slice above this row, away from C1 and C3
@@ -115,7 +115,9 @@ BUS_NETS = ["VBN", "VBP", "VCMI", "VCML", "RST", "S1B", "S2B", "S3B", "SIN", "SR
 EDGE_NETS = {"INP": 0, "INN": 0}
 PORTS = "VDD VSS INP INN RP RN VBN VBP VCMI VCML S1B S2B S3B SIN SREF RST LCLK D".split()
 MIRROR_NETS = [("ap", "an"), ("p1p", "p1n"), ("p2p", "p2n"), ("o1p", "o1n"), ("o2p", "o2n"),
-               ("lp", "ln"), ("INP", "INN"), ("RP", "RN")]
+               ("lp", "ln"), ("INP", "INN"), ("RP", "RN"), ("pre1.blp", "pre1.bln"),
+               ("pre2.blp", "pre2.bln"), ("lat.xp", "lat.xn"), ("lat.on", "lat.op"),
+               ("lat.onb", "lat.opb"), ("lat.setb", "lat.resetb"), ("D", "db"), ("lat.srd", "lat.srdb")]
 
 # layers
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
@@ -334,53 +336,49 @@ def net_channels(unit_table):
 
 
 def assign_trunks(channels):
-    """Trunk column and side for every net that spans channels; mirrored pairs share a column."""
+    """Trunk column for every net that spans channels.
+
+    A mirrored pair takes the two sides of one column. Any other net gets a trunk on both sides,
+    so that the wiring seen by the two halves stays a mirror image.
+    """
     spans = {net: (min(c), max(c)) for net, c in channels.items()
              if len(c) > 1 and net not in ("VDD", "VSS")}
-    used = []  # per column: {"left": [spans], "right": [spans]}
+    used = []
 
-    def free(column, side, span):
-        return all(span[1] < a or b < span[0] for a, b in used[column][side])
-
-    def take(sides, span):
-        for column in range(100):
-            if column == len(used):
-                used.append({"left": [], "right": []})
-            for choice in sides:
-                if all(free(column, side, span) for side in choice):
-                    for side in choice:
-                        used[column][side].append(span)
-                    return column, choice
-        raise RuntimeError("no trunk column")
+    def take(span):
+        for column, taken in enumerate(used):
+            if all(span[1] < a or b < span[0] for a, b in taken):
+                taken.append(span)
+                return column
+        used.append([span])
+        return len(used) - 1
 
     trunks = {}
-    paired = set()
     for left, right in MIRROR_NETS:
         if left in spans and right in spans:
             span = (min(spans[left][0], spans[right][0]), max(spans[left][1], spans[right][1]))
-            column, _ = take([("left", "right")], span)
-            trunks[left] = (column, "left")
-            trunks[right] = (column, "right")
-            paired |= {left, right}
-    for net in sorted(set(spans) - paired, key=lambda n: (spans[n][0], n)):
-        column, choice = take([("left",), ("right",)], spans[net])
-        trunks[net] = (column, choice[0])
+            column = take(span)
+            trunks[left] = (column, ("left",))
+            trunks[right] = (column, ("right",))
+    for net in sorted(set(spans) - set(trunks), key=lambda n: (spans[n][0], n)):
+        trunks[net] = (take(spans[net]), ("left", "right"))
     return trunks, len(used)
 
 
-def pack(intervals):
-    """Left-edge packing of horizontal wires into tracks."""
+def pack(groups):
+    """Left-edge packing of groups of horizontal wires; a group shares one track."""
     tracks = []
     result = {}
-    for net, (x0, x1) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(tracks):
-            if end + 0.25 <= x0:
-                tracks[index] = x1
-                result[net] = index
+    for group in sorted(groups, key=lambda g: (min(x0 for x0, _ in g.values()), sorted(g))):
+        for index, taken in enumerate(tracks):
+            if all(x1 + 0.25 <= a or b + 0.25 <= x0 for x0, x1 in group.values() for a, b in taken):
                 break
         else:
-            result[net] = len(tracks)
-            tracks.append(x1)
+            index = len(tracks)
+            tracks.append([])
+        tracks[index] += list(group.values())
+        for net in group:
+            result[net] = index
     return result, len(tracks)
 
 
@@ -446,10 +444,14 @@ def build(out_path):
     width = 2 * half
     centre = half
 
-    def trunk_x(net):
-        column, side = trunks[net]
+    def trunk_xs(net):
+        column, sides = trunks[net]
         offset = 0.4 + column * TRUNK_PITCH
-        return snap(centre - offset if side == "left" else centre + offset)
+        return [snap(centre - offset if side == "left" else centre + offset) for side in sides]
+
+    partner = {}
+    for left_net, right_net in MIRROR_NETS:
+        partner[left_net], partner[right_net] = right_net, left_net
 
     # rows drawn at their own origin; devices sit above the tap strip
     rows = []
@@ -497,18 +499,42 @@ def build(out_path):
         for net, xs in spans.items():
             xs = list(xs)
             if net in trunks:
-                xs.append(trunk_x(net))
+                xs += trunk_xs(net)
             if net == "VSS":
                 xs.append(RAIL / 2)
             if net == "VDD":
                 xs.append(width - RAIL / 2)
             if (index == BUS_ROW and net in BUS_NETS) or EDGE_NETS.get(net) == index:
                 xs += [0.145, width - 0.145]
-            x0, x1 = min(xs) - 0.145, max(xs) + 0.145
-            if x1 - x0 < 1.0:
-                x0, x1 = (x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5
-            intervals[net] = (x0, x1)
-        slots, count = pack(intervals)
+            intervals[net] = [min(xs) - 0.145, max(xs) + 0.145]
+
+        # mirror every interval: a pair takes the union of the two images, any other net is centred
+        groups = []
+        for net, (x0, x1) in list(intervals.items()):
+            if net in ("VDD", "VSS"):
+                if x1 - x0 < 1.0:
+                    intervals[net] = [(x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5]
+                groups.append({net: tuple(intervals[net])})
+                continue
+            other = partner.get(net)
+            if other in intervals and net in dict(MIRROR_NETS):
+                o0, o1 = intervals[other]
+                a0, a1 = min(x0, 2 * centre - o1), max(x1, 2 * centre - o0)
+                a1 = max(a1, a0 + 1.0)
+                intervals[net] = [a0, a1]
+                intervals[other] = [2 * centre - a1, 2 * centre - a0]
+                if a1 + 0.25 <= 2 * centre - a1:
+                    groups.append({net: tuple(intervals[net]), other: tuple(intervals[other])})
+                else:
+                    groups.append({net: tuple(intervals[net])})
+                    groups.append({other: tuple(intervals[other])})
+            elif other in intervals:
+                continue
+            else:
+                reach = max(centre - x0, x1 - centre, 0.5)
+                intervals[net] = [centre - reach, centre + reach]
+                groups.append({net: tuple(intervals[net])})
+        slots, count = pack(groups)
         row["intervals"] = intervals
         row["slots"] = slots
         row["tracks"] = count
@@ -554,10 +580,10 @@ def build(out_path):
 
     for net in trunks:
         ys = [track_y[(net, index)] for index in channels[net]]
-        x = trunk_x(net)
-        final.box(METAL4, x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
-        for ty in ys:
-            final.via(VIA3, x, ty)
+        for x in trunk_xs(net):
+            final.box(METAL4, x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
+            for ty in ys:
+                final.via(VIA3, x, ty)
 
     final.box(METAL4, 0, 0, RAIL, height)
     final.box(METAL4, width - RAIL, 0, width, height)
