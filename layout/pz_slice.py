@@ -102,7 +102,8 @@ ROWS = [
     ("p", "pre2.mb2 | pre2.mb1"),
     ("c", "dummy:c3p c3p | c3n dummy:c3n"),
     ("p", "s3p | s3n"),
-    ("n", "lat.inp.0 lat.inn.0 lat.tail.0 | lat.tail.1 lat.inn.1 lat.inp.1"),
+    ("n", "lat.tail.0 | lat.tail.1"),
+    ("n", "lat.inp.0 lat.inn.0 | lat.inn.1 lat.inp.1"),
     ("n", "lat.buf1n_on lat.latn_on | lat.latn_op lat.buf1n_op"),
     ("p", "lat.buf1p_on lat.rst_xp lat.rst_on lat.latp_on | lat.latp_op lat.rst_op lat.rst_xn lat.buf1p_op"),
     ("n", "lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op"),
@@ -335,14 +336,22 @@ def net_channels(unit_table):
     return channels
 
 
-def assign_trunks(channels):
-    """Trunk column for every net that spans channels.
+def trunk_spans(channels):
+    return {net: (min(c), max(c)) for net, c in channels.items()
+            if len(c) > 1 and net not in ("VDD", "VSS")}
+
+
+def crosses_capacitors(span):
+    return any(ROWS[row][0] == "c" for row in range(span[0] + 1, span[1] + 1))
+
+
+def band_trunks(channels):
+    """Columns of the centre band for the trunks that pass a capacitor row.
 
     A mirrored pair takes the two sides of one column. Any other net gets a trunk on both sides,
     so that the wiring seen by the two halves stays a mirror image.
     """
-    spans = {net: (min(c), max(c)) for net, c in channels.items()
-             if len(c) > 1 and net not in ("VDD", "VSS")}
+    spans = {net: span for net, span in trunk_spans(channels).items() if crosses_capacitors(span)}
     used = []
 
     def take(span):
@@ -365,20 +374,85 @@ def assign_trunks(channels):
     return trunks, len(used)
 
 
+def local_trunks(channels, trunks, rows, centre, limit):
+    """Columns near their own devices for the trunks that stay between capacitor rows."""
+    spans = trunk_spans(channels)
+    taken = {}
+    for net, (column, sides) in trunks.items():
+        for side in sides:
+            taken.setdefault((column, side), []).append(spans[net])
+    for index, row in enumerate(rows):
+        for px, py, net, layer in row["terminals"]:
+            if layer != METAL4:
+                continue
+            offset = abs(px - centre)
+            side = "left" if px < centre else "right"
+            for column in range(limit):
+                if abs(0.4 + column * TRUNK_PITCH - offset) < TRUNK_PITCH:
+                    taken.setdefault((column, side), []).append((index, index))
+
+    def free(column, sides, span):
+        return all(span[1] < a or b < span[0] for side in sides for a, b in taken.get((column, side), []))
+
+    def reach(nets):
+        offsets = sorted(abs(px - centre) for row in rows for px, _, net, _ in row["terminals"] if net in nets)
+        return offsets[len(offsets) // 2] if offsets else 0.0
+
+    partner = dict(MIRROR_NETS)
+    plan = []
+    for net, span in spans.items():
+        if net in trunks or crosses_capacitors(span):
+            continue
+        if net in partner and partner[net] in spans and not crosses_capacitors(spans[partner[net]]):
+            other = partner[net]
+            joint = (min(span[0], spans[other][0]), max(span[1], spans[other][1]))
+            plan.append(((net, other), joint, ("left", "right")))
+        elif net in partner.values() and [k for k, v in partner.items() if v == net][0] in spans:
+            continue
+        else:
+            plan.append(((net,), span, ("left", "right")))
+    plan.sort(key=lambda item: (item[1][0] - item[1][1], item[0]))
+    for nets, span, sides in plan:
+        want = (reach(nets) - 0.4) / TRUNK_PITCH
+        order = sorted(range(limit), key=lambda c: (abs(c - want), c))
+        column = next(c for c in order if free(c, sides, span))
+        for side in sides:
+            taken.setdefault((column, side), []).append(span)
+        if len(nets) == 2:
+            trunks[nets[0]] = (column, ("left",))
+            trunks[nets[1]] = (column, ("right",))
+        else:
+            trunks[nets[0]] = (column, sides)
+    return trunks
+
+
 def pack(groups):
-    """Left-edge packing of groups of horizontal wires; a group shares one track."""
+    """Left-edge packing of groups of horizontal wires.
+
+    A group is a list of track loads that take consecutive tracks; the wires of one load share a
+    track.
+    """
     tracks = []
     result = {}
-    for group in sorted(groups, key=lambda g: (min(x0 for x0, _ in g.values()), sorted(g))):
-        for index, taken in enumerate(tracks):
-            if all(x1 + 0.25 <= a or b + 0.25 <= x0 for x0, x1 in group.values() for a, b in taken):
-                break
-        else:
-            index = len(tracks)
-            tracks.append([])
-        tracks[index] += list(group.values())
-        for net in group:
-            result[net] = index
+
+    def fits(index, load):
+        if index >= len(tracks):
+            return True
+        return all(x1 + 0.25 <= a or b + 0.25 <= x0 for x0, x1 in load.values() for a, b in tracks[index])
+
+    def start(group):
+        return min(x0 for load in group for x0, _ in load.values())
+
+    for group in sorted(groups, key=lambda g: (start(g), sorted(g[0]))):
+        index = 0
+        while not all(fits(index + k, load) for k, load in enumerate(group)):
+            index += 1
+        for k, load in enumerate(group):
+            while len(tracks) <= index + k:
+                tracks.append([])
+            tracks[index + k] += list(load.values())
+            for net in load:
+                result[net] = index + k
     return result, len(tracks)
 
 
@@ -428,7 +502,7 @@ def build(out_path):
         return activ + 0.41
 
     channels = net_channels(unit_table)
-    trunks, columns = assign_trunks(channels)
+    trunks, columns = band_trunks(channels)
     band = 2 * (0.4 + columns * TRUNK_PITCH) + 0.6
 
     parsed = []
@@ -487,6 +561,9 @@ def build(out_path):
         rows.append({"kind": kind, "drawing": drawing, "terminals": terminals, "top": top,
                      "extent": extent})
 
+    limit = int((half - RAIL - EDGE - 0.4) / TRUNK_PITCH)
+    trunks = local_trunks(channels, trunks, rows, centre, limit)
+
     # tracks in the channel above each row
     for index, row in enumerate(rows):
         spans = {}
@@ -514,7 +591,7 @@ def build(out_path):
             if net in ("VDD", "VSS"):
                 if x1 - x0 < 1.0:
                     intervals[net] = [(x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5]
-                groups.append({net: tuple(intervals[net])})
+                groups.append([{net: tuple(intervals[net])}])
                 continue
             other = partner.get(net)
             if other in intervals and net in dict(MIRROR_NETS):
@@ -524,16 +601,22 @@ def build(out_path):
                 intervals[net] = [a0, a1]
                 intervals[other] = [2 * centre - a1, 2 * centre - a0]
                 if a1 + 0.25 <= 2 * centre - a1:
-                    groups.append({net: tuple(intervals[net]), other: tuple(intervals[other])})
+                    groups.append([{net: tuple(intervals[net]), other: tuple(intervals[other])}])
                 else:
-                    groups.append({net: tuple(intervals[net])})
-                    groups.append({other: tuple(intervals[other])})
+                    # a pair that crosses the centre line takes two tracks, so each is fenced by a
+                    # grounded track and neither sees a neighbour the other does not
+                    below, above = f"shield.{net}.below", f"shield.{net}.above"
+                    fence = (RAIL / 2 - 0.145, max(a1, 2 * centre - a0))
+                    intervals[below] = list(fence)
+                    intervals[above] = list(fence)
+                    groups.append([{below: fence}, {net: tuple(intervals[net])},
+                                   {other: tuple(intervals[other])}, {above: fence}])
             elif other in intervals:
                 continue
             else:
                 reach = max(centre - x0, x1 - centre, 0.5)
                 intervals[net] = [centre - reach, centre + reach]
-                groups.append({net: tuple(intervals[net])})
+                groups.append([{net: tuple(intervals[net])}])
         slots, count = pack(groups)
         row["intervals"] = intervals
         row["slots"] = slots
@@ -573,7 +656,7 @@ def build(out_path):
         for net, (x0, x1) in row["intervals"].items():
             ty = track_y[(net, index)]
             final.box(METAL3, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
-            if net == "VSS":
+            if net == "VSS" or net.startswith("shield."):
                 final.via(VIA3, RAIL / 2, ty)
             if net == "VDD":
                 final.via(VIA3, width - RAIL / 2, ty)
