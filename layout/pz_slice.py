@@ -443,7 +443,11 @@ def pack(groups):
     def start(group):
         return min(x0 for load in group for x0, _ in load.values())
 
-    for group in sorted(groups, key=lambda g: (start(g), sorted(g[0]))):
+    def quiet(group):
+        return any(net in ("VDD", "VSS") or net in BUS_NETS for load in group for net in load)
+
+    # signal wires take the tracks nearest the devices, so their stubs stay short
+    for group in sorted(groups, key=lambda g: (quiet(g), start(g), sorted(g[0]))):
         index = 0
         while not all(fits(index + k, load) for k, load in enumerate(group)):
             index += 1
