@@ -81,11 +81,11 @@ INSTANCES = [
 SPLIT = {"pre1.m1": 2, "pre1.m2": 2, "pre1.mt": 2, "pre2.m1": 2, "pre2.m2": 2, "pre2.mt": 2,
          "lat.tail": 2, "lat.inp": 2, "lat.inn": 2}
 
-# dummy capacitors at the array edges: width, and the capacitor whose length they take
+# dummy capacitors at the array edges take this width and their neighbour's length
 DUMMY_WIDTH = 2.5
 
-# rows from the input edge to the output edge; units left of "|" are placed toward the centre
-# line, those right of it are mirrored
+# rows from the input edge to the output edge, each listed left to right; units right of the
+# centre line "|" are drawn mirrored
 ROWS = [
     ("n", "sinp srefp | srefn sinn"),
     ("c", "dummy:c1p c1p | c1n dummy:c1n"),
@@ -158,7 +158,6 @@ def flat_devices():
 
 
 def units(devices):
-    """Every drawn unit with its kit parameters and nets."""
     result = {}
     for name, (model, pins, w, l, ng) in devices.items():
         count = SPLIT.get(name, 1)
@@ -173,8 +172,8 @@ def units(devices):
     return result
 
 
+# the kit's pcells come from klayout; they are written once and read back with gdstk
 def kit_cells(unit_table, folder):
-    """Kit PCells for every distinct unit, written to one GDS and read back with gdstk."""
     kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
     scratch = os.path.join(folder, "pcell_tmp")
@@ -186,14 +185,11 @@ def kit_cells(unit_table, folder):
     layout = db.Layout()
     layout.dbu = 0.001
     names = {}
-    specs = {}
     for model, pins, w, l, ng in unit_table.values():
         key = (model, snap(w), snap(l), ng)
         if key in names:
             continue
-        name = f"{model}_w{key[1]:g}_l{key[2]:g}_ng{ng}".replace(".", "p")
-        specs[name] = key
-        names[key] = name
+        names[key] = f"{model}_w{key[1]:g}_l{key[2]:g}_ng{ng}".replace(".", "p")
     for (model, w, l, ng), name in sorted(names.items(), key=lambda item: item[1]):
         if model == "cmim":
             params = {"w": f"{w:g}u", "l": f"{l:g}u"}
@@ -203,16 +199,11 @@ def kit_cells(unit_table, folder):
         cell.flatten(True)
         copy = layout.create_cell(name)
         copy.copy_shapes(cell)
-    for tap in ("ptap1", "ntap1"):
-        cell = layout.create_cell(tap, "SG13_dev", {"w": "1u", "l": "0.78u"})
-        cell.flatten(True)
-        copy = layout.create_cell(tap + "_unit")
-        copy.copy_shapes(cell)
     path = os.path.join(folder, "kit_units.gds")
     layout.write(path)
     library = gdstk.read_gds(path)
     cells = {cell.name: cell for cell in library.cells}
-    return {key: cells[name] for key, name in names.items()}, cells
+    return {key: cells[name] for key, name in names.items()}
 
 
 class Drawing:
@@ -241,7 +232,6 @@ class Drawing:
 
 
 def mos_terminals(source, model, pins, h):
-    """Strip centres and the gate geometry of one kit MOS cell, in its own frame."""
     strips = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
                      for p in source.polygons if (p.layer, p.datatype) == METAL1})
     fingers = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
@@ -280,7 +270,7 @@ def draw_mos(drawing, source, unit, x0, y0, flip):
         drawing.box(METAL1, xx - 0.145, y0 + y - pad, xx + 0.145, y0 + y + pad)
         drawing.via(VIA1, xx, y0 + y)
         placed.append((snap(xx), snap(y0 + y), net))
-    return placed, width, h + 0.53
+    return placed, h + 0.53
 
 
 def cap_geometry(unit):
@@ -318,9 +308,7 @@ def draw_cap(drawing, source, unit, x0, y0, flip):
     drawing.via(VIA4, xb, yb)
     drawing.box(METAL4, xb - 0.145, yb - 0.145, xb + 0.145, yb + 0.145)
     placed = [(snap(xt), snap(y0 + island_y), top_net), (snap(xb), snap(yb), bottom_net)]
-    return placed, width, island_y + 1.0
-
-
+    return placed, island_y + 1.0
 
 
 def net_channels(unit_table):
@@ -345,12 +333,10 @@ def crosses_capacitors(span):
     return any(ROWS[row][0] == "c" for row in range(span[0] + 1, span[1] + 1))
 
 
+# trunks that pass a capacitor row run in the centre band. A mirrored pair takes the two sides
+# of one column, and any other net gets a trunk on both sides, so that the two halves see
+# mirror images of the wiring
 def band_trunks(channels):
-    """Columns of the centre band for the trunks that pass a capacitor row.
-
-    A mirrored pair takes the two sides of one column. Any other net gets a trunk on both sides,
-    so that the wiring seen by the two halves stays a mirror image.
-    """
     spans = {net: span for net, span in trunk_spans(channels).items() if crosses_capacitors(span)}
     used = []
 
@@ -374,8 +360,8 @@ def band_trunks(channels):
     return trunks, len(used)
 
 
+# trunks that stay between capacitor rows run beside their own devices
 def local_trunks(channels, trunks, rows, centre, limit):
-    """Columns near their own devices for the trunks that stay between capacitor rows."""
     spans = trunk_spans(channels)
     taken = {}
     for net, (column, sides) in trunks.items():
@@ -426,12 +412,8 @@ def local_trunks(channels, trunks, rows, centre, limit):
     return trunks
 
 
+# left-edge packing; a group takes consecutive tracks, one load of wires on each
 def pack(groups):
-    """Left-edge packing of groups of horizontal wires.
-
-    A group is a list of track loads that take consecutive tracks; the wires of one load share a
-    track.
-    """
     tracks = []
     result = {}
 
@@ -491,7 +473,7 @@ def build(out_path):
     folder = os.path.dirname(out_path) or "."
     os.makedirs(folder, exist_ok=True)
     unit_table = units(flat_devices())
-    kit, _ = kit_cells(unit_table, folder)
+    kit = kit_cells(unit_table, folder)
 
     def kit_cell(unit):
         model, pins, w, l, ng = unit
@@ -504,6 +486,12 @@ def build(out_path):
         source = kit_cell(unit)
         activ = max(p.bounding_box()[1][0] for p in source.polygons if (p.layer, p.datatype) == ACTIV)
         return activ + 0.41
+
+    placed_units = " ".join(text for _, text in ROWS).replace("|", " ").split()
+    missing = sorted(set(unit_table) - set(placed_units))
+    repeated = sorted({name for name in placed_units if placed_units.count(name) > 1})
+    if missing or repeated:
+        sys.exit(f"units not placed: {missing}; placed twice: {repeated}")
 
     channels = net_channels(unit_table)
     trunks, columns = band_trunks(channels)
@@ -538,7 +526,6 @@ def build(out_path):
         base = 0.0 if kind == "c" else 0.78 + (0.9 if kind == "p" else 0.7)
         terminals = []
         top = 0.0
-        placements = [(name, True) for name in right]
         x = centre - inner
         lefts = []
         for name in reversed(left):
@@ -550,11 +537,10 @@ def build(out_path):
         for name in right:
             rights.append((name, x))
             x += unit_width(unit_table[name]) + gap
-        del placements
         for (name, x0), flip in [(item, False) for item in lefts] + [(item, True) for item in rights]:
             unit = unit_table[name]
             draw = draw_cap if unit[0] == "cmim" else draw_mos
-            placed, _, height = draw(drawing, kit_cell(unit), unit, x0, base, flip)
+            placed, height = draw(drawing, kit_cell(unit), unit, x0, base, flip)
             layer = METAL4 if unit[0] == "cmim" else METAL2
             terminals += [(px, py, net, layer) for px, py, net in placed]
             top = max(top, base + height)
@@ -627,9 +613,8 @@ def build(out_path):
         row["tracks"] = count
 
     # stack rows and channels
-    top_cell = gdstk.Cell("pz_slice")
     final = Drawing("pz_slice")
-    final.cell = top_cell
+    top_cell = final.cell
     y = 1.0
     track_y = {}
     for index, row in enumerate(rows):
