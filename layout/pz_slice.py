@@ -238,7 +238,9 @@ def mos_terminals(source, model, pins, h):
                       for p in source.polygons if (p.layer, p.datatype) == GATPOLY})
     activ = max(p.bounding_box()[1][0] for p in source.polygons if (p.layer, p.datatype) == ACTIV)
     drain, gate, source_net = pins
-    terminals = [(x, h / 2, source_net if i % 2 == 0 else drain, "sd") for i, x in enumerate(strips)]
+    # source and drain vias sit at the strips' gate end, so the stubs do not run along the device
+    via_y = h - (0.105 if h >= 0.6 else 0.17)
+    terminals = [(x, via_y, source_net if i % 2 == 0 else drain, "sd") for i, x in enumerate(strips)]
     gate_x = activ + 0.26
     terminals.append((gate_x, h + 0.355, gate, "gate"))
     return terminals, fingers, activ
