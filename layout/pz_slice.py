@@ -525,7 +525,8 @@ def build(out_path):
     rows = []
     for index, (kind, left, right, gap, inner) in enumerate(parsed):
         drawing = Drawing(f"row{index}")
-        base = 0.0 if kind == "c" else 0.78 + (0.9 if kind == "p" else 0.7)
+        # pmos rows face down, so an nmos row and the pmos row above it share the wiring between
+        base = 0.78 + 0.7 if kind == "n" else 0.0
         terminals = []
         top = 0.0
         x = centre - inner
@@ -549,7 +550,11 @@ def build(out_path):
         xs = [x0 for _, x0 in lefts] + [x0 + unit_width(unit_table[n]) for n, x0 in rights]
         extent = (min(xs), max(xs))
         if kind == "p":
-            drawing.box(PSD, extent[0] - 0.3, base - 0.3, extent[1] + 0.3, top + 0.05)
+            drawing.box(PSD, extent[0] - 0.3, -0.05, extent[1] + 0.3, top + 0.3)
+            for polygon in drawing.cell.polygons:
+                polygon.mirror((0, 0), (1, 0))
+                polygon.translate(0, top)
+            terminals = [(px, snap(top - py), net, layer) for px, py, net, layer in terminals]
         rows.append({"kind": kind, "drawing": drawing, "terminals": terminals, "top": top,
                      "extent": extent})
 
@@ -620,13 +625,19 @@ def build(out_path):
     y = 1.0
     track_y = {}
     for index, row in enumerate(rows):
-        row["y"] = y
-        first = y + row["top"] + 0.55
-        for net, slot in row["slots"].items():
-            track_y[(net, index)] = snap(first + slot * TRACK_PITCH)
-        y = first + (row["tracks"] - 1) * TRACK_PITCH + 0.6
-        if index + 1 < len(rows) and rows[index + 1]["kind"] == "p":
-            y += 0.3
+        span = (row["tracks"] - 1) * TRACK_PITCH
+        if row["kind"] == "p":
+            last = y + 0.45 + span
+            for net, slot in row["slots"].items():
+                track_y[(net, index)] = snap(last - slot * TRACK_PITCH)
+            row["y"] = last + 0.55
+            y = row["y"] + row["top"] + 0.9 + 0.78 + 0.9
+        else:
+            row["y"] = y
+            first = y + row["top"] + 0.55
+            for net, slot in row["slots"].items():
+                track_y[(net, index)] = snap(first + slot * TRACK_PITCH)
+            y = first + span + 0.6
     height = snap(y + 0.5)
 
     for index, row in enumerate(rows):
@@ -638,11 +649,13 @@ def build(out_path):
             if kind == "n":
                 draw_taps(final, kind, 0.4, x1 + 0.3, y0, width)
             else:
-                draw_taps(final, kind, x0 - 0.3, width - 0.4, y0, width)
-                final.box(NWELL, x0 - 0.6, y0 - 0.3, width, y0 + row["top"] + 0.35)
+                tap_y = y0 + row["top"] + 0.9
+                draw_taps(final, kind, x0 - 0.3, width - 0.4, tap_y, width)
+                final.box(NWELL, x0 - 0.6, y0 - 0.35, width, tap_y + 0.78 + 0.3)
         for px, py, net, layer in row["terminals"]:
             ty = track_y[(net, index)]
-            final.box(layer, px - WIRE / 2, y0 + py - 0.145, px + WIRE / 2, ty + 0.145)
+            low, high = sorted((y0 + py, ty))
+            final.box(layer, px - WIRE / 2, low - 0.145, px + WIRE / 2, high + 0.145)
             final.via(VIA2 if layer == METAL2 else VIA3, px, ty)
         for net, (x0, x1) in row["intervals"].items():
             ty = track_y[(net, index)]
