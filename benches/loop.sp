@@ -63,12 +63,12 @@ let design_ua = -i(vref) * 1e6
 let live_ua = -i(voref) * 1e6
 echo "design_ua = $&design_ua"
 echo "live_ua = $&live_ua"
-set running = 0
-if abs(live_ua - 10) le 2.5
-  if abs(live_ua / design_ua - 1) le 0.02
-    set running = 1
-  end
+let iref = -i(voref)
+.include running.ctl
+if abs(live_ua / design_ua - 1) gt 0.02
+  let running = 0
 end
+set running = $&running
 
 ac dec 20 1k 10g
 let gain_db = db(v(nb) / v(ng))

@@ -6,9 +6,11 @@ vcell vdd vddc 0
 xdut vddc 0 vbn vbp vcmi vcml pz_bias
 xload vdd 0 vbn vbp slice_loads
 
-* reference unit at a tail's vds
+* reference units at a tail's and a bleed's drain level
 xref ref vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vref ref 0 0.25
+xrefp refp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vrefp refp 0 0.6
 
 * tails and bleeds of fifteen slices, 22 and 7 units each
 .subckt slice_loads vdd vss vbn vbp
@@ -50,52 +52,73 @@ xb15 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u 
 .control
 set num_threads=1
 
-* design point
+* design point of the running loop
 op
-let design = -i(vref)
-let design_ua = design * 1e6
+let iref = -i(vref)
+.include running.ctl
+let design_n = -i(vref)
+let design_p = i(vrefp)
+let design_cmi = v(vcmi)
+let design_cml = v(vcml)
+let design_ua = design_n * 1e6
+let bleed_ua = design_p * 1e6
 let power_uw = i(vcell) * v(vddc) * 1e6
 echo "design_ua = $&design_ua"
+echo "bleed_ua = $&bleed_ua"
 echo "bias_power_uw = $&power_uw"
 echo "vbn_v = $&v(vbn)"
 echo "vbp_v = $&v(vbp)"
-echo "vcmi_v = $&v(vcmi)"
-echo "vcml_v = $&v(vcml)"
-set design = $&design
-set running = 0
-if abs(design_ua - 10) le 2.5
-  set running = 1
-end
+echo "vcmi_v = $&design_cmi"
+echo "vcml_v = $&design_cml"
+set running = $&running
+set targets = ( $&design_n $&design_p $&design_cmi $&design_cml )
+destroy all
 
-* settling after each ramp, timed to the first sample that stays inside the window
-set worst = 0
-set settled = 1
+* every output timed into its window after each ramp
+let hold = 1e-6
+let worst = 0
+let all_entered = 1
 foreach ramp 10e-9 100e-6
   alterparam tramp = $ramp
   reset
   let tstop = $ramp + 4e-6
   set tstop = $&tstop
-  tran 1n $tstop 0 10n
-  let outside = abs(-i(vref) / $design - 1)  gt 0.02
-  let last_out = vecmax(time * outside)
-  let after = time + 1 * (time le last_out)
-  let entry = vecmin(after)
-  let settle_us = (entry - $ramp) * 1e6
-  if settle_us lt 0
-    let settle_us = 0
+  tran 1n $tstop 0 2n
+  let tstart = $ramp
+  foreach k 1 2 3 4
+    if $k = 1
+      let wave = -i(vref)
+      set output = vbn_current
+    end
+    if $k = 2
+      let wave = i(vrefp)
+      set output = vbp_current
+    end
+    if $k = 3
+      let wave = v(vcmi)
+      set output = vcmi
+    end
+    if $k = 4
+      let wave = v(vcml)
+      set output = vcml
+    end
+    let target = $targets[$k]
+.include settle.ctl
+    let settle_us = settle * 1e6
+    echo "ramp $ramp s, $output: settle $&settle_us us, entered $&entered"
+    if entered = 0
+      let all_entered = 0
+    end
+    if settle_us gt worst
+      let worst = settle_us
+    end
   end
-  if last_out ge $tstop - 1e-6
-    set settled = 0
-  end
-  echo "ramp $ramp s: settle $&settle_us us, outside until $&last_out s"
-  if settle_us gt $worst
-    set worst = $&settle_us
-  end
+  destroy all
 end
 
 if $running = 1
-  if $settled = 1
-    echo "settle_us = $worst"
+  if all_entered = 1
+    echo "settle_us = $&worst"
   end
 end
 .endc

@@ -31,19 +31,33 @@ XMC6 VBP NC NQ VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=80.68u pd
 XMP6A VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ slice bleed unit
 XMP6B VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ slice bleed unit
 
-* vcmi replica
+* vcmi replica, two copies of one 30 ua branch so the 16 pf charges within 0.5 us of start-up
 XMP7A VCMI VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed unit, 10 ua
 XMP7B VCMI VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed unit
 XMP7C VCMI VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed unit
+XMP7D VCMI VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed unit, second copy
+XMP7E VCMI VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed unit, second copy
+XMP7F VCMI VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed unit, second copy
 XMN7A VCMI VCMI NT VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ quarter of the preamp input device at a quarter of its 60 ua
 XMN7B VCMI VCMI NT VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ quarter input device
-XR7 NT VSS VSS rppd w=1u l=32u b=0 $ about 0.27 v at 30 ua, so a tail keeps 0.2 v of vds at slow_cold
+XMN7C VCMI VCMI NT VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second copy
+XMN7D VCMI VCMI NT VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second copy
+XR7A NT VSS VSS rppd w=1u l=32u b=0 $ about 0.27 v at 30 ua, so a tail keeps 0.2 v of vds at slow_cold
+XR7B NT VSS VSS rppd w=1u l=32u b=0 $ second copy
 
-* vcml replica
+* vcml replica, three copies of one 20 ua branch for the same reason
 XMP8A VCML VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed unit, 10 ua
 XMP8B VCML VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed unit
-XMN8 VCML VCML NL VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ latch input style device at 10 ua per um
-XR8 NL VSS VSS rppd w=1u l=44u b=0 $ lifts vcml to about 0.8 v
+XMP8C VCML VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second copy
+XMP8D VCML VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second copy
+XMP8E VCML VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ third copy
+XMP8F VCML VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ third copy
+XMN8A VCML VCML NL VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ latch input style device at 10 ua per um
+XMN8B VCML VCML NL VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second copy
+XMN8C VCML VCML NL VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ third copy
+XR8A NL VSS VSS rppd w=1u l=44u b=0 $ lifts vcml to about 0.8 v
+XR8B NL VSS VSS rppd w=1u l=44u b=0 $ second copy
+XR8C NL VSS VSS rppd w=1u l=44u b=0 $ third copy
 
 * decoupling
 XC1 VBN VSS cap_cmim w=36u l=36u $ 2 pf

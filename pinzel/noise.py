@@ -1,18 +1,17 @@
-"""Input-referred noise of one slice: .noise in two states plus kT/C of the coupling capacitors."""
+"""Input-referred noise of one slice: .noise in the compare phase, across C3 at the release of S3 and of
+the latch alone, plus the kT/C of the coupling capacitors. ngspice cannot simulate the noise of the
+clocked circuit, so the figure is an estimate."""
 
 import numpy as np
 
 from pinzel import measure
 from pinzel.conversions import print_figure, run_folder, run_temperature
 
-C1 = 150e-15
-C2 = 60e-15
-C3 = 60e-15
 BAND = (1e6, 10e9)
 GAIN_FREQUENCY = 10e6
 
 
-def gain_at(response, name):
+def value_at(response, name):
     frequency = response["frequency"]
     return float(np.abs(np.interp(GAIN_FREQUENCY, frequency, response[name])))
 
@@ -21,22 +20,28 @@ def main():
     folder = run_folder()
     temp_c = run_temperature()
 
-    response = measure.read_wrdata(folder / "compare_gain.dat", ["gain_p1", "gain_p2", "gain_latch"])
-    gain_p1, gain_p2, gain_latch = (gain_at(response, name) for name in ("gain_p1", "gain_p2", "gain_latch"))
+    names = ["gain_p1", "gain_p2", "gain_latch", "cap_c1", "cap_c2", "cap_c3"]
+    response = measure.read_wrdata(folder / "compare_gain.dat", names)
+    gain_p1, gain_p2, gain_latch, c1, c2, c3 = (value_at(response, name) for name in names)
     if min(gain_p1, gain_p2, gain_latch) <= 0:
         raise ValueError("a gain of the compare phase is zero")
 
-    compare = measure.read_wrdata(folder / "compare_noise.dat", ["onoise_spectrum"])
-    hold = measure.read_wrdata(folder / "hold_noise.dat", ["onoise_spectrum"])
-    compare_rms = measure.integrated_noise(compare["frequency"], compare["onoise_spectrum"], *BAND) / gain_latch
-    hold_rms = measure.integrated_noise(hold["frequency"], hold["onoise_spectrum"], *BAND) / gain_latch
+    def band_rms(name, column):
+        spectrum = measure.read_wrdata(folder / name, [column])
+        return measure.integrated_noise(spectrum["frequency"], spectrum[column], *BAND)
 
     # both plates of each pair sample kT/C, so the differential term is sqrt(2 kT/C)
-    ktc_c1 = np.sqrt(2) * measure.ktc_noise(C1, temp_c) / gain_p1
-    ktc_c2 = np.sqrt(2) * measure.ktc_noise(C2, temp_c) / gain_p2
-    ktc_c3 = np.sqrt(2) * measure.ktc_noise(C3, temp_c) / gain_latch
-    terms = {"compare_mv": compare_rms, "hold_mv": hold_rms, "ktc_c1_mv": ktc_c1, "ktc_c2_mv": ktc_c2, "ktc_c3_mv": ktc_c3}
+    terms = {
+        "compare_mv": band_rms("compare_noise.dat", "onoise_spectrum") / gain_latch,
+        "hold_mv": band_rms("hold_noise.dat", "onoise_spectrum") / gain_latch,
+        "latch_mv": band_rms("latch_noise.dat", "inoise_spectrum") / gain_latch,
+        "ktc_c1_mv": np.sqrt(2) * measure.ktc_noise(c1, temp_c) / gain_p1,
+        "ktc_c2_mv": np.sqrt(2) * measure.ktc_noise(c2, temp_c) / gain_p2,
+        "ktc_c3_mv": np.sqrt(2) * measure.ktc_noise(c3, temp_c) / gain_latch,
+    }
 
+    print_figure("gain_p1", gain_p1)
+    print_figure("gain_p2", gain_p2)
     print_figure("gain_latch", gain_latch)
     for name, value in terms.items():
         print_figure(name, 1e3 * value)
