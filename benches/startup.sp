@@ -6,6 +6,10 @@ vcell vdd vddc 0
 xdut vddc 0 vbn vbp vcmi vcml pz_bias
 xload vdd 0 vbn vbp slice_loads
 
+* coupling capacitors of fifteen slices on the reset levels while s1, s2 and s3 are closed
+xcmi vcmi 0 cap_cmim w=64.8u l=64.8u
+xcml vcml 0 cap_cmim w=44.7u l=44.7u
+
 * reference units at a tail's and a bleed's drain level
 xref ref vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vref ref 0 0.25
@@ -83,7 +87,9 @@ foreach ramp 10e-9 100e-6
   reset
   let tstop = $ramp + 4e-6
   set tstop = $&tstop
-  tran 1n $tstop 0 2n
+  let tmax = 2e-9 + 8e-9 * ($ramp gt 1e-6)
+  set tmax = $&tmax
+  tran 1n $tstop 0 $tmax
   let tstart = $ramp
   foreach k 1 2 3 4
     if $k = 1
@@ -106,19 +112,14 @@ foreach ramp 10e-9 100e-6
 .include settle.ctl
     let settle_us = settle * 1e6
     echo "ramp $ramp s, $output: settle $&settle_us us, entered $&entered"
-    if entered = 0
-      let all_entered = 0
-    end
-    if settle_us gt worst
-      let worst = settle_us
-    end
   end
   destroy all
 end
 
+let worst_us = worst * 1e6
 if $running = 1
   if all_entered = 1
-    echo "settle_us = $&worst"
+    echo "settle_us = $&worst_us"
   end
 end
 .endc

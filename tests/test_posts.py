@@ -236,25 +236,29 @@ def test_sine_missing_supply_current_fails(tmp_path, monkeypatch, capsys):
 
 DENSITY = 1e-6
 GAINS = {"gain_p1": 3.0, "gain_p2": 6.0, "gain_latch": 10.0}
+CAPS = {"cap_c1": 150e-15, "cap_c2": 60e-15, "cap_c3": 100e-15}
 
 
-def write_noise(folder, compare=DENSITY, hold=DENSITY / 2, gains=GAINS):
+def write_noise(folder, compare=DENSITY, hold=DENSITY / 2, latch=DENSITY * 4, gains=GAINS, caps=CAPS):
     frequency = np.logspace(6, 10, 81)
-    write_columns(folder / "compare_gain.dat",
-                  {"frequency": frequency, **{name: np.full(frequency.size, gain + 0j) for name, gain in gains.items()}})
+    columns = {name: np.full(frequency.size, gain + 0j) for name, gain in gains.items()}
+    columns.update({name: np.full(frequency.size, cap + 0j) for name, cap in caps.items()})
+    write_columns(folder / "compare_gain.dat", {"frequency": frequency, **columns})
     write_columns(folder / "compare_noise.dat", {"frequency": frequency, "onoise_spectrum": np.full(frequency.size, compare)})
     write_columns(folder / "hold_noise.dat", {"frequency": frequency, "onoise_spectrum": np.full(frequency.size, hold)})
+    write_columns(folder / "latch_noise.dat", {"frequency": frequency, "inoise_spectrum": np.full(frequency.size, latch)})
 
 
-def expected_noise(compare=DENSITY, hold=DENSITY / 2, gains=GAINS, temp_c=27.0):
+def expected_noise(compare=DENSITY, hold=DENSITY / 2, latch=DENSITY * 4, gains=GAINS, caps=CAPS, temp_c=27.0):
     band = math.sqrt(10e9 - 1e6)
     kt = 1.380649e-23 * (temp_c + 273.15)
     terms = {
         "compare_mv": 1e3 * compare * band / gains["gain_latch"],
         "hold_mv": 1e3 * hold * band / gains["gain_latch"],
-        "ktc_c1_mv": 1e3 * math.sqrt(2 * kt / noise.C1) / gains["gain_p1"],
-        "ktc_c2_mv": 1e3 * math.sqrt(2 * kt / noise.C2) / gains["gain_p2"],
-        "ktc_c3_mv": 1e3 * math.sqrt(2 * kt / noise.C3) / gains["gain_latch"],
+        "latch_mv": 1e3 * latch * band / gains["gain_latch"],
+        "ktc_c1_mv": 1e3 * math.sqrt(2 * kt / caps["cap_c1"]) / gains["gain_p1"],
+        "ktc_c2_mv": 1e3 * math.sqrt(2 * kt / caps["cap_c2"]) / gains["gain_p2"],
+        "ktc_c3_mv": 1e3 * math.sqrt(2 * kt / caps["cap_c3"]) / gains["gain_latch"],
     }
     terms["input_rms_mv"] = math.sqrt(sum(value ** 2 for value in terms.values()))
     return terms
@@ -274,12 +278,22 @@ def test_noise_follows_temperature(tmp_path, monkeypatch, capsys):
     assert result["ktc_c1_mv"] == pytest.approx(expected_noise(temp_c=125.0)["ktc_c1_mv"], rel=1e-3)
 
 
-@pytest.mark.parametrize("compare, hold", [(2e-6, 1e-6), (1e-6, 2e-6)])
-def test_noise_terms_land_in_their_own_names(tmp_path, monkeypatch, capsys, compare, hold):
-    write_noise(tmp_path, compare, hold)
+@pytest.mark.parametrize("caps", [{"cap_c1": 150e-15, "cap_c2": 60e-15, "cap_c3": 200e-15},
+                                  {"cap_c1": 300e-15, "cap_c2": 60e-15, "cap_c3": 100e-15}])
+def test_noise_ktc_follows_the_simulated_capacitors(tmp_path, monkeypatch, capsys, caps):
+    write_noise(tmp_path, caps=caps)
     result = run(noise, tmp_path, monkeypatch, capsys)
-    assert result["compare_mv"] == pytest.approx(expected_noise(compare, hold)["compare_mv"], rel=1e-3)
-    assert result["hold_mv"] == pytest.approx(expected_noise(compare, hold)["hold_mv"], rel=1e-3)
+    for name in ("ktc_c1_mv", "ktc_c2_mv", "ktc_c3_mv"):
+        assert result[name] == pytest.approx(expected_noise(caps=caps)[name], rel=1e-3), name
+
+
+@pytest.mark.parametrize("compare, hold, latch", [(2e-6, 1e-6, 3e-6), (1e-6, 3e-6, 2e-6), (3e-6, 2e-6, 1e-6)])
+def test_noise_terms_land_in_their_own_names(tmp_path, monkeypatch, capsys, compare, hold, latch):
+    write_noise(tmp_path, compare, hold, latch)
+    result = run(noise, tmp_path, monkeypatch, capsys)
+    expected = expected_noise(compare, hold, latch)
+    for name in ("compare_mv", "hold_mv", "latch_mv"):
+        assert result[name] == pytest.approx(expected[name], rel=1e-3), name
 
 
 def test_noise_zero_gain_fails(tmp_path, monkeypatch, capsys):
@@ -290,12 +304,19 @@ def test_noise_zero_gain_fails(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("module, writer, name", [
     (sine, write_sine, "input_ac.dat"), (sine, write_sine, "sine.dat"),
-    (noise, write_noise, "compare_gain.dat"), (noise, write_noise, "hold_noise.dat")])
+    (noise, write_noise, "compare_gain.dat"), (noise, write_noise, "hold_noise.dat"),
+    (noise, write_noise, "latch_noise.dat"), (noise, write_noise, "compare_noise.dat")])
 def test_missing_run_file_fails(tmp_path, monkeypatch, capsys, module, writer, name):
     writer(tmp_path)
     (tmp_path / name).unlink()
     with pytest.raises(ValueError, match=f"{name}: no such file"):
         run(module, tmp_path, monkeypatch, capsys)
+
+
+def test_noise_gain_file_without_capacitors_fails(tmp_path, monkeypatch, capsys):
+    write_noise(tmp_path, caps={})
+    with pytest.raises(ValueError, match="no vector 'cap_c1'"):
+        run(noise, tmp_path, monkeypatch, capsys)
 
 
 def test_noise_garbled_temperature_fails(tmp_path, monkeypatch, capsys):
