@@ -6,7 +6,7 @@ vcell vdd vddc 0
 xdut vddc 0 vbn vbp vcmi vcml pz_bias
 xload vdd 0 vbn vbp slice_loads
 
-* coupling capacitors of fifteen slices on the reset levels while s1, s2 and s3 are closed
+* c1 and c2 pairs of fifteen slices on vcmi (6.3 pf) and c3 pairs on vcml (3 pf), as while s1 to s3 are closed
 xcmi vcmi 0 cap_cmim w=64.8u l=64.8u
 xcml vcml 0 cap_cmim w=44.7u l=44.7u
 
