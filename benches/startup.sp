@@ -1,4 +1,5 @@
 Pinzel bias start-up after fast and slow supply ramps
+.include slice_loads.spice
 
 .param tramp=10n
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -16,39 +17,6 @@ vref ref 0 0.25
 xrefp refp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vrefp refp 0 0.6
 
-* tails and bleeds of fifteen slices, 22 and 7 units each
-.subckt slice_loads vdd vss vbn vbp
-xt1 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt2 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt3 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt4 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt5 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt6 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt7 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt8 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt9 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt10 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt11 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt12 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt13 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt14 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xt15 vdd vbn vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-xb1 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb2 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb3 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb4 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb5 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb6 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb7 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb8 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb9 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb10 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb11 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb12 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb13 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb14 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xb15 vss vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-.ends slice_loads
 
 * running loop for the design point
 .nodeset v(xdut.nb)=0.26
