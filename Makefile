@@ -24,7 +24,44 @@ test: deps
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-include review/review.mk
+# outside ci: review runs through signoff sim on review/review.toml, which adds the crossing
+# corners and the review benches to the project's configuration; each run keeps its log in build/review
+REVIEW = review/review.toml
+REVIEW_LOGS = build/review
+WIDE_SLICE = $(REVIEW_LOGS)/pz_slice_wide.spice
+CROSSING_CORNERS = fast_hot_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES = decision loop overrange
+
+.PHONY: crossings review review-sin-width review-switches review-preamp
+
+$(WIDE_SLICE): cells/pz_slice.spice
+	mkdir -p $(@D)
+	sed -e 's/^\.subckt pz_slice /.subckt pz_slice_wide /' -e 's/^\.ends pz_slice$$/.ends pz_slice_wide/' \
+	    -e '/^xsin[pn] /{p;s/^xsin\([pn]\) /xsin\1_twin /}' $< > $@.tmp
+	test "$$(grep -c '^xsin[pn]_twin ' $@.tmp)" = 2 && grep -q '^\.ends pz_slice_wide$$' $@.tmp
+	mv $@.tmp $@
+
+# one bench at every crossing corner, in turn, so its run folder is not shared
+review-run-%: $(WIDE_SLICE)
+	@failed=0; for corner in $(CORNERS); do \
+	  echo "$* at $$corner"; \
+	  signoff sim $(REVIEW) $* --corner $$corner > $(REVIEW_LOGS)/$*.$$corner.log 2>&1 || failed=1; \
+	  cat $(REVIEW_LOGS)/$*.$$corner.log; \
+	done; exit $$failed
+
+crossings: $(WIDE_SLICE)
+	$(MAKE) -j2 -k CORNERS="$(CROSSING_CORNERS)" $(addprefix review-run-,$(CROSSING_BENCHES))
+
+review: review-sin-width review-switches review-preamp
+
+review-sin-width: $(WIDE_SLICE)
+	$(MAKE) CORNERS="slow_cold typical" review-run-sin_width
+
+review-switches: $(WIDE_SLICE)
+	$(MAKE) CORNERS="typical slow_cold slow_hot" review-run-switches
+
+review-preamp: $(WIDE_SLICE)
+	$(MAKE) CORNERS="typical slow_cold slow_hot slow_passives_fast" review-run-preamp
 
 tables:
 	$(PYTHON) sizing/gmid.py

@@ -57,9 +57,9 @@ let across = v(xadc.xslice8.ap) - v(xadc.xslice8.p1n) - v(xadc.xslice8.an) + v(x
 wrdata input_ac.dat across
 destroy all
 
-save v(sdiff) v(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) i(vdd) i(vclk) i(vrefp) i(vrefn) v(srefp) v(srefn) v(sinp) v(sinn) i(bip) i(bin)
+save v(sdiff) v(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) i(vdd) i(vclk) i(vrefp) i(vrefn) v(srefp) v(srefn) v(sinp) v(sinn) i(bip) i(bin) v(xadc.s3b)
 tran 20p 268n
-wrdata sine.dat v(sdiff) v(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) i(vdd) i(vclk) i(vrefp) i(vrefn) v(srefp) v(srefn) v(sinp) v(sinn) i(bip) i(bin)
+wrdata sine.dat v(sdiff) v(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) i(vdd) i(vclk) i(vrefp) i(vrefn) v(srefp) v(srefn) v(sinp) v(sinn) i(bip) i(bin) v(xadc.s3b)
 .endc
 
 .end

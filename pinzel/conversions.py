@@ -8,6 +8,8 @@ import numpy as np
 from pinzel import measure
 
 PERIOD = 4e-9
+# the ramp moves 1/8 LSB a conversion, so its fixed instant costs under 0.01 LSB; the other benches
+# take the instant from S3's release in their own run
 SAMPLE_INSTANT = 1.95e-9
 # decisions are read where the encoder registers them, at the following PH1 fall
 READ_INSTANT = PERIOD + 1.85e-9
@@ -36,13 +38,42 @@ def conversion_times(warmup, count):
     return starts + SAMPLE_INSTANT, starts + READ_INSTANT
 
 
-def read_codes(path, warmup, count, extra=()):
-    wave = measure.read_wrdata(path, ["v(sdiff)", "v(vdd)", *DECISIONS, *extra])
+def cycle_starts(warmup, count):
+    return (warmup + np.arange(count)) * PERIOD
+
+
+def rising_edges(time, values, level, starts, name="signal"):
+    """First rise through level in each period from its start."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values >= level
+    rises = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    before, after = rises - 1, rises
+    edges = time[before] + (level - values[before]) * (time[after] - time[before]) / (values[after] - values[before])
+    found = []
+    for start in np.atleast_1d(starts):
+        inside = edges[(edges >= start) & (edges < start + PERIOD)]
+        if inside.size == 0:
+            raise ValueError(f"{name} does not rise through {level:g} V between {start:g} s and {start + PERIOD:g} s")
+        found.append(inside[0])
+    return np.array(found)
+
+
+def sample_instants(wave, vdd, warmup, count, net="v(xadc.s3b)"):
+    """The input is sampled when S3 opens, at its gate's rise through mid-supply."""
+    return rising_edges(wave["time"], wave[net], vdd / 2, cycle_starts(warmup, count), net)
+
+
+def read_codes(path, warmup, count, extra=(), sample_net=None):
+    wave = measure.read_wrdata(path, ["v(sdiff)", "v(vdd)", *DECISIONS, *extra,
+                                      *([sample_net] if sample_net else [])])
     time = wave["time"]
     vdd = float(np.median(wave["v(vdd)"]))
     sample_times, read_times = conversion_times(warmup, count)
     if read_times[-1] > time[-1]:
         raise ValueError(f"{path}: the run ends at {time[-1]:g} s, before conversion {count} is read")
+    if sample_net:
+        sample_times = sample_instants(wave, vdd, warmup, count, sample_net)
     bits = np.column_stack([measure.sample_levels(time, wave[name], read_times, vdd) for name in DECISIONS])
     codes = measure.thermometer_to_code(bits)
     return wave, sample_times, codes

@@ -3,21 +3,22 @@
 import numpy as np
 
 from pinzel import measure
-from pinzel.conversions import PERIOD, print_figure, read_codes, run_folder
+from pinzel.conversions import PERIOD, cycle_starts, print_figure, read_codes, run_folder, sample_instants
 
 WARMUP = 2
 CONVERSIONS = 64
 INPUT_FREQUENCY = 60e6
 LSB = 0.025
+SAMPLE_NET = "v(xadc.s3b)"
 SUPPLIES = [("v(vdd)", "i(vdd)"), ("v(vdd)", "i(vclk)"), ("v(srefp)", "i(vrefp)"),
             ("v(srefn)", "i(vrefn)"), ("v(sinp)", "i(bip)"), ("v(sinn)", "i(bin)")]
 
 
 def conversions(folder, extra=()):
-    """Codes, and the input each should match, delayed by the group delay of the input network."""
+    """Codes, and the input each should match: the source at S3's release, less the input network's delay."""
     response = measure.read_wrdata(folder / "input_ac.dat", ["across"])
     delay = measure.group_delay(response["frequency"], response["across"], INPUT_FREQUENCY)
-    wave, sample_times, codes = read_codes(folder / "sine.dat", WARMUP, CONVERSIONS, extra)
+    wave, sample_times, codes = read_codes(folder / "sine.dat", WARMUP, CONVERSIONS, extra, SAMPLE_NET)
     vin = np.interp(sample_times - delay, wave["time"], wave["v(sdiff)"])
     return wave, delay, vin, codes
 
@@ -33,7 +34,11 @@ def main():
 
     print("codes " + " ".join(map(str, codes)))
     print("ideal " + " ".join(map(str, ideal)))
+    vdd = float(np.median(wave["v(vdd)"]))
+    instants = sample_instants(wave, vdd, WARMUP, CONVERSIONS, SAMPLE_NET) - cycle_starts(WARMUP, CONVERSIONS)
     print_figure("input_delay_ns", delay * 1e9)
+    print_figure("sample_instant_ns", float(np.mean(instants)) * 1e9)
+    print_figure("sample_spread_ps", float(np.ptp(instants)) * 1e12)
     print_figure("code_errors", measure.code_errors(codes, vin, LSB))
     print_figure("power_mw", power * 1e3)
 

@@ -1,127 +1,142 @@
-pinzel review: transitions of slices 1 and 15
+pinzel review: transitions of slices 1 and 15 with the input switches as drawn and twice as wide
 
-.include corner.spi
-.csparam supply = {vdd}
+.include ../benches/fourteen_slices.spice
 
-* taps j and 16 - j of a ladder from 0.15 v to 0.35 v in 12.5 mv steps
-.param tap1=0.1625 tap15=0.3375
-.param ideal1={tap1 - tap15} ideal15={tap15 - tap1}
-
-* search offsets from the ideal transitions, in uv so the control variables keep their digits
-.param delta1=0 delta15=0
+* search offsets from the nominal transitions, in uv so the control variables keep their digits
+.param drawn1=0 drawn15=0 wide1=0 wide15=0
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp vcmi vcml pz_bias
 
 vph1b ph1b 0 pulse(0 {vdd} 1.8n 50p 50p 2.15n 4n)
 vph2b ph2b 0 pulse({vdd} 0 2.0n 50p 50p 1.75n 4n)
-xinv1 ph1 ph1b vdd 0 sg13g2_inv_1
-xinv2 ph2 ph2b vdd 0 sg13g2_inv_1
+xinv1 ph1 ph1b vdd 0 sg13g2_inv_4
+xinv2 ph2 ph2b vdd 0 sg13g2_inv_4
 
-* slice 1
-vip1 sinp1 0 {0.25 + (ideal1 + delta1 * 1e-6) / 2}
-vin1 sinn1 0 {0.25 - (ideal1 + delta1 * 1e-6) / 2}
-rsp1 sinp1 inp1 50
-rsn1 sinn1 inn1 50
-vrp1 srp1 0 {tap1}
-vrn1 srn1 0 {tap15}
-rrp1 srp1 rp1 525
-rrn1 srn1 rn1 525
-xslice1 vdd 0 inp1 inn1 rp1 rn1 vbn vbp vcmi vcml ph1 ph2 d1 pz_slice
-xff1 q1 qb1 0 d1 vdd vdd 0 sg13g2_dfrbp_1
+* references through 25 ohm, one ladder for each pair of slices
+vrefp srefp 0 0.35
+vrefn srefn 0 0.15
+rrefpa srefp refpa 25
+rrefna srefn refna 25
+rrefpb srefp refpb 25
+rrefnb srefn refnb 25
 
-* slice 15
-vip15 sinp15 0 {0.25 + (ideal15 + delta15 * 1e-6) / 2}
-vin15 sinn15 0 {0.25 - (ideal15 + delta15 * 1e-6) / 2}
-rsp15 sinp15 inp15 50
-rsn15 sinn15 inn15 50
-vrp15 srp15 0 {tap15}
-vrn15 srn15 0 {tap1}
-rrp15 srp15 rp15 525
-rrn15 srn15 rn15 525
-xslice15 vdd 0 inp15 inn15 rp15 rn15 vbn vbp vcmi vcml ph1 ph2 d15 pz_slice
-xff15 q15 qb15 0 d15 vdd vdd 0 sg13g2_dfrbp_1
+* slices 1 and 15 as drawn, on their own generator loaded by thirteen more slices and themselves
+xphasesa vdd 0 ph1 ph2 s1ba s2ba s3ba sina srefa rsta lclka pz_phases
+xothersa vdd 0 vcmi vcml s1ba s2ba s3ba sina srefa rsta lclka fourteen_slices
+xladdera refpa refna ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ta15 0 pz_ladder
+vip1 sip1 0 {0.25 + (-0.175 + drawn1 * 1e-6) / 2}
+vin1 sin1 0 {0.25 - (-0.175 + drawn1 * 1e-6) / 2}
+rip1 sip1 ip1 750
+rin1 sin1 in1 750
+xslice1 vdd 0 ip1 in1 ta1 ta15 vbn vbp vcmi vcml s1ba s2ba s3ba sina srefa rsta lclka d1 pz_slice
+xff1 q1 qb1 0 d1 0 vdd 0 sg13g2_dfrbp_1
+vip15 sip15 0 {0.25 + (0.175 + drawn15 * 1e-6) / 2}
+vin15 sin15 0 {0.25 - (0.175 + drawn15 * 1e-6) / 2}
+rip15 sip15 ip15 750
+rin15 sin15 in15 750
+xslice15 vdd 0 ip15 in15 ta15 ta1 vbn vbp vcmi vcml s1ba s2ba s3ba sina srefa rsta lclka d15 pz_slice
+xff15 q15 qb15 0 d15 0 vdd 0 sg13g2_dfrbp_1
+
+* the same with both input switches doubled; the other thirteen slices keep their drawn switches
+xphasesb vdd 0 ph1 ph2 s1bb s2bb s3bb sinb srefb rstb lclkb pz_phases
+xothersb vdd 0 vcmi vcml s1bb s2bb s3bb sinb srefb rstb lclkb fourteen_slices
+xladderb refpb refnb tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 0 pz_ladder
+vwp1 swp1 0 {0.25 + (-0.175 + wide1 * 1e-6) / 2}
+vwn1 swn1 0 {0.25 - (-0.175 + wide1 * 1e-6) / 2}
+rwp1 swp1 wp1 750
+rwn1 swn1 wn1 750
+xwide1 vdd 0 wp1 wn1 tb1 tb15 vbn vbp vcmi vcml s1bb s2bb s3bb sinb srefb rstb lclkb w1 pz_slice_wide
+xfw1 qw1 qbw1 0 w1 0 vdd 0 sg13g2_dfrbp_1
+vwp15 swp15 0 {0.25 + (0.175 + wide15 * 1e-6) / 2}
+vwn15 swn15 0 {0.25 - (0.175 + wide15 * 1e-6) / 2}
+rwp15 swp15 wp15 750
+rwn15 swn15 wn15 750
+xwide15 vdd 0 wp15 wn15 tb15 tb1 vbn vbp vcmi vcml s1bb s2bb s3bb sinb srefb rstb lclkb w15 pz_slice_wide
+xfw15 qw15 qbw15 0 w15 0 vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save d1 d15
-let half = supply / 2
-set half = "$&half"
-set low1 = -25000
-set high1 = 25000
-set low15 = -25000
-set high15 = 25000
-set bracket = 1
+save v(d1) v(d15) v(w1) v(w15) v(vdd)
 
-* two conversions per input, the second read, so c1 has tracked from the compare phase before
-alterparam delta1 = $low1
-alterparam delta15 = $low15
-reset
-tran 10p 7.8n
-meas tran dlow1 find v(d1) at=7.7n
-meas tran dlow15 find v(d15) at=7.7n
-if dlow1 > $half
-  echo "slice 1 decides high at the low end of its bracket"
-  set bracket = 0
-end
-if dlow15 > $half
-  echo "slice 15 decides high at the low end of its bracket"
-  set bracket = 0
-end
-destroy all
-
-alterparam delta1 = $high1
-alterparam delta15 = $high15
-reset
-tran 10p 7.8n
-meas tran dhigh1 find v(d1) at=7.7n
-meas tran dhigh15 find v(d15) at=7.7n
-if dhigh1 < $half
-  echo "slice 1 decides low at the high end of its bracket"
-  set bracket = 0
-end
-if dhigh15 < $half
-  echo "slice 15 decides low at the high end of its bracket"
-  set bracket = 0
-end
-destroy all
-
-* both searches share each transient
-repeat 13
-  let middle1 = ($low1 + $high1) / 2
-  let middle15 = ($low15 + $high15) / 2
-  set middle1 = "$&middle1"
-  set middle15 = "$&middle15"
-  alterparam delta1 = $middle1
-  alterparam delta15 = $middle15
+* two conversions an input, the second read during the third tracking phase, so c1 has tracked from a compare phase before
+* each pass reads the four slices; a search is bisection on its own bracket in uv
+compose low values (-50000) (-50000) (-50000) (-50000)
+compose high values 50000 50000 50000 50000
+let bracketed = 1
+let pass = 0
+while pass < 15
+  if pass = 0
+    let trial = low
+  else
+    if pass = 1
+      let trial = high
+    else
+      let trial = (low + high) / 2
+    end
+  end
+  let t0 = trial[0]
+  let t1 = trial[1]
+  let t2 = trial[2]
+  let t3 = trial[3]
+  alterparam drawn1 = $&t0
+  alterparam drawn15 = $&t1
+  alterparam wide1 = $&t2
+  alterparam wide15 = $&t3
   reset
-  tran 10p 7.8n
-  meas tran dmiddle1 find v(d1) at=7.7n
-  meas tran dmiddle15 find v(d15) at=7.7n
-  if dmiddle1 > $half
-    set high1 = "$middle1"
-  else
-    set low1 = "$middle1"
-  end
-  if dmiddle15 > $half
-    set high15 = "$middle15"
-  else
-    set low15 = "$middle15"
-  end
+  tran 10p 9.9n
+  meas tran r0 find v(d1) at=9.8n
+  meas tran r1 find v(d15) at=9.8n
+  meas tran r2 find v(w1) at=9.8n
+  meas tran r3 find v(w15) at=9.8n
+  let mid = v(vdd)[0] / 2
+  set r0 = "$&r0"
+  set r1 = "$&r1"
+  set r2 = "$&r2"
+  set r3 = "$&r3"
+  set half = "$&mid"
+
+  * the search vectors live in the constant plot, so the run's own plot goes first
   destroy all
+  compose decided values ($r0) ($r1) ($r2) ($r3)
+  let above = decided gt $half
+  if pass = 0
+    if vecmax(above) > 0
+      echo "a slice decides high at the low end of its bracket"
+      let bracketed = 0
+    end
+  end
+  if pass = 1
+    if vecmin(above) < 1
+      echo "a slice decides low at the high end of its bracket"
+      let bracketed = 0
+    end
+  end
+  if pass > 1
+    let high = above * trial + (1 - above) * high
+    let low = above * low + (1 - above) * trial
+  end
+  let pass = pass + 1
 end
 
-if $bracket = 1
-  let residual1 = ($low1 + $high1) / 2000
-  let residual15 = ($low15 + $high15) / 2000
-  let threshold1 = -175 + residual1
-  let threshold15 = 175 + residual15
-  let step = $high1 - $low1
-  echo "figure slice1_threshold_mv = $&threshold1"
-  echo "figure slice15_threshold_mv = $&threshold15"
-  echo "figure slice1_residual_mv = $&residual1"
-  echo "figure slice15_residual_mv = $&residual15"
-  echo "figure step_uv = $&step"
+if bracketed = 1
+  let found = (low + high) / 2000
+  let drawn1_mv = -175 + found[0]
+  let drawn15_mv = 175 + found[1]
+  let wide1_mv = -175 + found[2]
+  let wide15_mv = 175 + found[3]
+  let shift1 = (found[2] - found[0]) / 25
+  let shift15 = (found[3] - found[1]) / 25
+  let shift = max(abs(shift1), abs(shift15))
+  let resolution = (high[0] - low[0]) / 1000
+  echo "slice1_threshold_mv = $&drawn1_mv"
+  echo "slice15_threshold_mv = $&drawn15_mv"
+  echo "slice1_wide_threshold_mv = $&wide1_mv"
+  echo "slice15_wide_threshold_mv = $&wide15_mv"
+  echo "slice1_shift_lsb = $&shift1"
+  echo "slice15_shift_lsb = $&shift15"
+  echo "resolution_mv = $&resolution"
+  echo "shift_lsb = $&shift"
 end
 .endc
 

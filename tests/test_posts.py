@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from pinzel import noise, ramp, sine
+from pinzel import measure, noise, ramp, sine
 from pinzel.conversions import DECISIONS, PERIOD, SAMPLE_INSTANT
 
 LSB = 0.025
@@ -31,11 +31,11 @@ def write_columns(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def converter_wave(vin_of_time, conversions, thresholds=THRESHOLDS, forced=None):
+def converter_wave(vin_of_time, conversions, thresholds=THRESHOLDS, forced=None, sample_instant=SAMPLE_INSTANT):
     """Each decision taken on the input at its period's sample instant, held from 3 ns into that period."""
     time = np.arange(0, (conversions + 1.5) * PERIOD, STEP)
     period = np.floor((time - DECIDED) / PERIOD)
-    sampled = vin_of_time(period * PERIOD + SAMPLE_INSTANT)
+    sampled = vin_of_time(period * PERIOD + sample_instant)
     bits = sampled[:, np.newaxis] > np.asarray(thresholds)[np.newaxis, :]
     for index, code in (forced or {}).items():
         bits[period == index] = np.arange(15) < code
@@ -147,21 +147,31 @@ def test_ramp_undecided_output_fails(tmp_path, monkeypatch, capsys):
 
 DELAY = 0.3e-9
 AMPLITUDE = 0.19
+S3_RELEASE = 2.157e-9
 DRAWN = {"i(vdd)": 1.0e-3, "i(vclk)": 0.2e-3, "i(vrefp)": 0.1e-3, "i(vrefn)": -0.1e-3, "i(bip)": 0.0, "i(bin)": 0.0}
 LEVELS = {"v(srefp)": 0.35, "v(srefn)": 0.15, "v(sinp)": 0.25, "v(sinn)": 0.25}
 # power = 1.2 V x (1.0 + 0.2) mA + 0.35 V x 0.1 mA - 0.15 V x 0.1 mA
 POWER_MW = 1.44 + 0.035 - 0.015
 
 
-def write_sine(folder, delay=DELAY, drawn=DRAWN, ac_delay=DELAY):
-    def vin_of_time(time):
-        return AMPLITUDE * np.sin(2 * math.pi * sine.INPUT_FREQUENCY * time)
+def sine_input(time):
+    return AMPLITUDE * np.sin(2 * math.pi * sine.INPUT_FREQUENCY * time)
 
+
+def s3_gate(time, release):
+    """Low while S3 is closed in each period, up from the release, crossing mid-supply at it."""
+    phase = time % PERIOD
+    edge = 2.5 * STEP
+    return VDD * np.clip((phase - release) / edge + 0.5, 0, 1) * np.clip((3.95e-9 - phase) / edge, 0, 1)
+
+
+def write_sine(folder, delay=DELAY, drawn=DRAWN, ac_delay=DELAY, release=S3_RELEASE):
     def delayed(time):
-        return vin_of_time(time - delay)
+        return sine_input(time - delay)
 
-    columns = converter_wave(delayed, sine.WARMUP + sine.CONVERSIONS)
-    columns["v(sdiff)"] = vin_of_time(columns["time"])
+    columns = converter_wave(delayed, sine.WARMUP + sine.CONVERSIONS, sample_instant=release)
+    columns["v(sdiff)"] = sine_input(columns["time"])
+    columns["v(xadc.s3b)"] = s3_gate(columns["time"], release)
     for name, current in drawn.items():
         # a source delivering power reads a negative current; half of each period draws twice the mean
         in_first_half = (columns["time"] % PERIOD) < PERIOD / 2
@@ -179,8 +189,48 @@ def test_sine_known_delay_power_and_clean_stream(tmp_path, monkeypatch, capsys):
     write_sine(tmp_path)
     result = run(sine, tmp_path, monkeypatch, capsys)
     assert result["input_delay_ns"] == pytest.approx(0.3, rel=0.01)
+    assert result["sample_instant_ns"] == pytest.approx(2.157, abs=0.002)
     assert result["code_errors"] == 0
     assert result["power_mw"] == pytest.approx(POWER_MW, rel=0.01)
+
+
+@pytest.mark.parametrize("release", [1.2e-9, 2.9e-9])
+def test_sine_samples_at_the_s3_release_of_the_run(tmp_path, monkeypatch, capsys, release):
+    # the fixed 1.95 ns instant would put some of these conversions more than one code off
+    starts = (sine.WARMUP + np.arange(sine.CONVERSIONS)) * PERIOD
+    at_release = measure.ideal_codes(sine_input(starts + release - DELAY))
+    at_fixed = measure.ideal_codes(sine_input(starts + 1.95e-9 - DELAY))
+    assert np.max(np.abs(at_release - at_fixed)) > 1
+    write_sine(tmp_path, release=release)
+    result = run(sine, tmp_path, monkeypatch, capsys)
+    assert result["sample_instant_ns"] == pytest.approx(release * 1e9, abs=0.002)
+    assert result["code_errors"] == 0
+
+
+def test_sine_without_s3_gate_fails(tmp_path, monkeypatch, capsys):
+    write_sine(tmp_path)
+    path = tmp_path / "sine.dat"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(xadc.s3b)", "v(xadc.s2b)")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="no vector 'v\\(xadc.s3b\\)'"):
+        run(sine, tmp_path, monkeypatch, capsys)
+
+
+def test_sine_cycle_without_s3_release_fails(tmp_path, monkeypatch, capsys):
+    def stuck(folder):
+        write_sine(folder)
+        path = folder / "sine.dat"
+        lines = path.read_text().splitlines()
+        column = lines[0].split().index("v(xadc.s3b)")
+        rows = [line.split() for line in lines[1:]]
+        for row in rows:
+            if 40e-9 <= float(row[0]) < 44e-9:
+                row[column] = "0.0"
+        path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    stuck(tmp_path)
+    with pytest.raises(ValueError, match=r"s3b\) does not rise"):
+        run(sine, tmp_path, monkeypatch, capsys)
 
 
 def test_sine_reversed_supply_current_reads_negative_power(tmp_path, monkeypatch, capsys):
@@ -206,7 +256,7 @@ def test_sine_counts_a_sparkle(tmp_path, monkeypatch, capsys):
     conversion = 30
     inside = np.floor((time - DECIDED) / PERIOD) == conversion
     # all decisions low in one conversion near the top of the sine would be many codes off
-    vin = AMPLITUDE * math.sin(2 * math.pi * sine.INPUT_FREQUENCY * (conversion * PERIOD + SAMPLE_INSTANT - DELAY))
+    vin = AMPLITUDE * math.sin(2 * math.pi * sine.INPUT_FREQUENCY * (conversion * PERIOD + S3_RELEASE - DELAY))
     assert vin > 0.05
     for j, name in enumerate(header):
         if name in DECISIONS:

@@ -1,0 +1,93 @@
+pinzel overrange: conversions a quarter LSB beyond thresholds 1, 8 and 15 after +/-1.5 x full scale, whole converter
+
+
+.include ../cells/pz_adc.spice
+.param lsb=0.025
+
+vdd vdd 0 {vdd}
+vclk vclk 0 {vdd}
+
+* references through 25 ohm
+vrefp srefp 0 0.35
+vrefn srefn 0 0.15
+rrefp srefp refp 25
+rrefn srefn refn 25
+
+* phases through kit inverters
+vph1b ph1b 0 pulse(0 {vdd} 1.8n 50p 50p 2.15n 4n)
+vph2b ph2b 0 pulse({vdd} 0 2.0n 50p 50p 1.75n 4n)
+xinv1 ph1 ph1b vclk 0 sg13g2_inv_4
+xinv2 ph2 ph2b vclk 0 sg13g2_inv_4
+
+* two warm-up conversions, then each test input after +/-300 mV
+* the first six tests lie on the side away from the previous input, the last six on its side
+* lsb is the ladder's own step at the operating point, so each test keeps a quarter lsb of overdrive
+vdiff sdiff 0 pwl(
++ 0n {0.5*lsb} 3.9n {0.5*lsb}
++ 4n {0.5*lsb} 7.9n {0.5*lsb}
++ 8n 0.3 11.9n 0.3
++ 12n {-0.25*lsb} 15.9n {-0.25*lsb}
++ 16n -0.3 19.9n -0.3
++ 20n {0.25*lsb} 23.9n {0.25*lsb}
++ 24n 0.3 27.9n 0.3
++ 28n {-7.25*lsb} 31.9n {-7.25*lsb}
++ 32n -0.3 35.9n -0.3
++ 36n {-6.75*lsb} 39.9n {-6.75*lsb}
++ 40n 0.3 43.9n 0.3
++ 44n {6.75*lsb} 47.9n {6.75*lsb}
++ 48n -0.3 51.9n -0.3
++ 52n {7.25*lsb} 55.9n {7.25*lsb}
++ 56n 0.3 59.9n 0.3
++ 60n {0.25*lsb} 63.9n {0.25*lsb}
++ 64n -0.3 67.9n -0.3
++ 68n {-0.25*lsb} 71.9n {-0.25*lsb}
++ 72n 0.3 75.9n 0.3
++ 76n {-6.75*lsb} 79.9n {-6.75*lsb}
++ 80n -0.3 83.9n -0.3
++ 84n {-7.25*lsb} 87.9n {-7.25*lsb}
++ 88n 0.3 91.9n 0.3
++ 92n {7.25*lsb} 95.9n {7.25*lsb}
++ 96n -0.3 99.9n -0.3
++ 100n {6.75*lsb} 103.9n {6.75*lsb})
+bip sinp 0 v = 0.25 + v(sdiff)/2
+bin sinn 0 v = 0.25 - v(sdiff)/2
+rsp sinp inp 50
+rsn sinn inn 50
+
+xadc vdd 0 inp inn refp refn ph1 ph2 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 pz_adc
+
+* one flip-flop input on each decision, held in reset so the operating point has one solution
+xff1 q1 qb1 0 d1 0 vdd 0 sg13g2_dfrbp_1
+xff2 q2 qb2 0 d2 0 vdd 0 sg13g2_dfrbp_1
+xff3 q3 qb3 0 d3 0 vdd 0 sg13g2_dfrbp_1
+xff4 q4 qb4 0 d4 0 vdd 0 sg13g2_dfrbp_1
+xff5 q5 qb5 0 d5 0 vdd 0 sg13g2_dfrbp_1
+xff6 q6 qb6 0 d6 0 vdd 0 sg13g2_dfrbp_1
+xff7 q7 qb7 0 d7 0 vdd 0 sg13g2_dfrbp_1
+xff8 q8 qb8 0 d8 0 vdd 0 sg13g2_dfrbp_1
+xff9 q9 qb9 0 d9 0 vdd 0 sg13g2_dfrbp_1
+xff10 q10 qb10 0 d10 0 vdd 0 sg13g2_dfrbp_1
+xff11 q11 qb11 0 d11 0 vdd 0 sg13g2_dfrbp_1
+xff12 q12 qb12 0 d12 0 vdd 0 sg13g2_dfrbp_1
+xff13 q13 qb13 0 d13 0 vdd 0 sg13g2_dfrbp_1
+xff14 q14 qb14 0 d14 0 vdd 0 sg13g2_dfrbp_1
+xff15 q15 qb15 0 d15 0 vdd 0 sg13g2_dfrbp_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ladder step from the quiet references
+op
+let step = (v(refp) - v(refn)) / 8
+echo "reference step $&step V"
+alterparam lsb = $&step
+reset
+
+save v(sdiff) v(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(refp) v(refn) v(xadc.lclk) v(xadc.s3b) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15)
+tran 20p 108n
+wrdata overrange.dat v(sdiff) v(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(refp) v(refn) v(xadc.lclk) v(xadc.s3b) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15)
+.endc
+
+.end
