@@ -24,8 +24,9 @@ test: deps
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-# outside ci: review runs through signoff sim on review/review.toml, which adds the crossing
-# corners and the review benches to the project's configuration; each run keeps its log in build/review
+# review runs, outside ci
+# review/review.toml adds the crossing corners and the review benches to the project's
+# configuration, and every run leaves its log in build/review
 REVIEW = review/review.toml
 REVIEW_LOGS = build/review
 WIDE_SLICE = $(REVIEW_LOGS)/pz_slice_wide.spice
@@ -41,8 +42,9 @@ $(WIDE_SLICE): cells/pz_slice.spice
 	test "$$(grep -c '^xsin[pn]_twin ' $@.tmp)" = 2 && grep -q '^\.ends pz_slice_wide$$' $@.tmp
 	mv $@.tmp $@
 
-# one bench at every crossing corner, in turn, so its run folder is not shared
+# a bench at each of CORNERS in turn, since two runs of one bench would share a run folder
 review-run-%: $(WIDE_SLICE)
+	@test -n "$(CORNERS)" || { echo "review-run-$*: no CORNERS given"; exit 2; }
 	@failed=0; for corner in $(CORNERS); do \
 	  echo "$* at $$corner"; \
 	  signoff sim $(REVIEW) $* --corner $$corner > $(REVIEW_LOGS)/$*.$$corner.log 2>&1 || failed=1; \

@@ -1,4 +1,4 @@
-pinzel overrange: conversions a quarter LSB beyond thresholds 1, 8 and 15 after +/-1.5 x full scale, whole converter
+pinzel overrange: conversions 6.25 mV beyond thresholds 1, 8 and 15 after +/-1.5 x full scale, whole converter
 
 
 .include ../cells/pz_adc.spice
@@ -21,34 +21,34 @@ xinv2 ph2 ph2b vclk 0 sg13g2_inv_4
 
 * two warm-up conversions, then each test input after +/-300 mV
 * the first six tests lie on the side away from the previous input, the last six on its side
-* lsb is the ladder's own step at the operating point, so each test keeps a quarter lsb of overdrive
+* lsb is the ladder's own step at the operating point, so each test keeps 6.25 mV of overdrive
 vdiff sdiff 0 pwl(
 + 0n {0.5*lsb} 3.9n {0.5*lsb}
 + 4n {0.5*lsb} 7.9n {0.5*lsb}
 + 8n 0.3 11.9n 0.3
-+ 12n {-0.25*lsb} 15.9n {-0.25*lsb}
++ 12n -0.00625 15.9n -0.00625
 + 16n -0.3 19.9n -0.3
-+ 20n {0.25*lsb} 23.9n {0.25*lsb}
++ 20n 0.00625 23.9n 0.00625
 + 24n 0.3 27.9n 0.3
-+ 28n {-7.25*lsb} 31.9n {-7.25*lsb}
++ 28n {-7*lsb - 0.00625} 31.9n {-7*lsb - 0.00625}
 + 32n -0.3 35.9n -0.3
-+ 36n {-6.75*lsb} 39.9n {-6.75*lsb}
++ 36n {-7*lsb + 0.00625} 39.9n {-7*lsb + 0.00625}
 + 40n 0.3 43.9n 0.3
-+ 44n {6.75*lsb} 47.9n {6.75*lsb}
++ 44n {7*lsb - 0.00625} 47.9n {7*lsb - 0.00625}
 + 48n -0.3 51.9n -0.3
-+ 52n {7.25*lsb} 55.9n {7.25*lsb}
++ 52n {7*lsb + 0.00625} 55.9n {7*lsb + 0.00625}
 + 56n 0.3 59.9n 0.3
-+ 60n {0.25*lsb} 63.9n {0.25*lsb}
++ 60n 0.00625 63.9n 0.00625
 + 64n -0.3 67.9n -0.3
-+ 68n {-0.25*lsb} 71.9n {-0.25*lsb}
++ 68n -0.00625 71.9n -0.00625
 + 72n 0.3 75.9n 0.3
-+ 76n {-6.75*lsb} 79.9n {-6.75*lsb}
++ 76n {-7*lsb + 0.00625} 79.9n {-7*lsb + 0.00625}
 + 80n -0.3 83.9n -0.3
-+ 84n {-7.25*lsb} 87.9n {-7.25*lsb}
++ 84n {-7*lsb - 0.00625} 87.9n {-7*lsb - 0.00625}
 + 88n 0.3 91.9n 0.3
-+ 92n {7.25*lsb} 95.9n {7.25*lsb}
++ 92n {7*lsb + 0.00625} 95.9n {7*lsb + 0.00625}
 + 96n -0.3 99.9n -0.3
-+ 100n {6.75*lsb} 103.9n {6.75*lsb})
++ 100n {7*lsb - 0.00625} 103.9n {7*lsb - 0.00625})
 bip sinp 0 v = 0.25 + v(sdiff)/2
 bin sinn 0 v = 0.25 - v(sdiff)/2
 rsp sinp inp 50

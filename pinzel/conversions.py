@@ -33,13 +33,13 @@ def run_temperature():
         raise ValueError(f"SIGNOFF_TEMP is not a temperature in Celsius: {text!r}") from None
 
 
-def conversion_times(warmup, count):
-    starts = (warmup + np.arange(count)) * PERIOD
-    return starts + SAMPLE_INSTANT, starts + READ_INSTANT
-
-
 def cycle_starts(warmup, count):
     return (warmup + np.arange(count)) * PERIOD
+
+
+def conversion_times(warmup, count):
+    starts = cycle_starts(warmup, count)
+    return starts + SAMPLE_INSTANT, starts + READ_INSTANT
 
 
 def rising_edges(time, values, level, starts, name="signal"):

@@ -12,7 +12,6 @@ from test_posts import figures, write_columns
 VDD = 1.2
 STEP = 0.0243906
 SPAN = 8 * STEP
-REFN = 0.25 - SPAN / 2
 TIME_STEP = 10e-12
 S3_RELEASE = 2.15e-9
 SREF_CLOSE = 2.3e-9
@@ -22,10 +21,14 @@ KICK_TAU = 0.2e-9
 # what a kick of 1 at SREF has left at LCLK
 LEFT_AT_LCLK = math.exp(-(LCLK_RISE - SREF_CLOSE) / KICK_TAU)
 
-# warm-up, then each test a quarter step beyond a threshold after +/-300 mV
-TESTS = [(0.3, -0.25), (-0.3, 0.25), (0.3, -7.25), (-0.3, -6.75), (0.3, 6.75), (-0.3, 7.25),
-         (0.3, 0.25), (-0.3, -0.25), (0.3, -6.75), (-0.3, -7.25), (0.3, 7.25), (-0.3, 6.75)]
-INPUTS = [0.5 * STEP, 0.5 * STEP] + [value for previous, steps in TESTS for value in (previous, steps * STEP)]
+# warm-up, then each test 6.25 mV beyond a threshold after +/-300 mV
+TESTS = [(0.3, 0, -1), (-0.3, 0, 1), (0.3, -7, -1), (-0.3, -7, 1), (0.3, 7, -1), (-0.3, 7, 1),
+         (0.3, 0, 1), (-0.3, 0, -1), (0.3, -7, 1), (-0.3, -7, -1), (0.3, 7, 1), (-0.3, 7, -1)]
+
+
+def input_sequence(step):
+    return [0.5 * step, 0.5 * step] + [value for previous, threshold, side in TESTS
+                                       for value in (previous, threshold * step + side * 0.00625)]
 
 
 def high_pulse(time, rise, fall, edge=40e-12):
@@ -34,25 +37,27 @@ def high_pulse(time, rise, fall, edge=40e-12):
     return VDD * np.clip((phase - rise) / edge + 0.5, 0, 1) * np.clip((fall - phase) / edge + 0.5, 0, 1)
 
 
-def overrange_wave(kicks=None, forced=None, span_at_lclk=SPAN):
+def overrange_wave(kicks=None, forced=None, span_at_lclk=None, step=STEP):
     """Decisions on each cycle's input, held from 3.2 ns into the cycle to the same point in the next.
 
     kicks maps (tap, conversion) to the voltage that a tap is pulled by at SREF; it decays to
     LEFT_AT_LCLK of that at LCLK rise.
     """
-    cycles = len(INPUTS)
+    inputs = np.asarray(input_sequence(step))
+    span_at_lclk = 8 * step if span_at_lclk is None else span_at_lclk
+    cycles = inputs.size
     time = np.arange(0, (cycles + 1) * PERIOD, TIME_STEP)
     cycle = np.minimum((time // PERIOD).astype(int), cycles - 1)
-    vin = np.asarray(INPUTS)[cycle]
-    thresholds = (np.arange(1, 16) - 8) * STEP
+    vin = inputs[cycle]
+    thresholds = (np.arange(1, 16) - 8) * step
     decided = np.clip(np.floor((time - DECIDED) / PERIOD).astype(int), 0, cycles - 1)
-    bits = np.asarray(INPUTS)[decided][:, np.newaxis] > thresholds[np.newaxis, :]
+    bits = inputs[decided][:, np.newaxis] > thresholds[np.newaxis, :]
     for conversion, code in (forced or {}).items():
         pattern = np.arange(15) < code if np.isscalar(code) else np.asarray(code, dtype=bool)
         bits[decided == overrange.WARMUP + conversion] = pattern
 
     # references quiet at the operating point, and span_at_lclk from the first SREF on
-    span = np.where(time < SREF_CLOSE, SPAN, span_at_lclk)
+    span = np.where(time < SREF_CLOSE, 8 * step, span_at_lclk)
     columns = {"time": time, "v(sdiff)": vin, "v(vdd)": np.full_like(time, VDD)}
     columns.update({name: VDD * bits[:, j] for j, name in enumerate(DECISIONS)})
     columns["v(refp)"] = 0.25 + span / 2
@@ -87,9 +92,16 @@ def test_clean_converter_and_quiet_ladder(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("forced, errors", [({1: 7}, 0), ({1: 8}, 1), ({3: 1, 4: 14}, 2), ({0: 0, 1: 0, 23: 0}, 3)])
 def test_each_wrong_thermometer_counts_once(tmp_path, monkeypatch, capsys, forced, errors):
-    # conversion 1 lies a quarter step below threshold 8 after +300 mV, so code 7 is right and code 8 is not
+    # conversion 1 lies 6.25 mV below threshold 8 after +300 mV, so code 7 is right and code 8 is not
     result = run(tmp_path, monkeypatch, capsys, overrange_wave(forced=forced))
     assert result["code_errors"] == errors
+
+
+def test_thresholds_follow_the_ladder_as_the_references_load_it(tmp_path, monkeypatch, capsys):
+    # with a 20 mV step, 146.25 mV is above threshold 15 of the ladder but below its nominal 150 mV
+    result = run(tmp_path, monkeypatch, capsys, overrange_wave(step=0.020))
+    assert result["reference_step_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert result["code_errors"] == 0
 
 
 def test_bubble_with_the_right_count_is_an_error(tmp_path, monkeypatch, capsys):
