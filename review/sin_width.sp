@@ -55,6 +55,9 @@ rwn15 swn15 wn15 750
 xwide15 vdd 0 wp15 wn15 tb15 tb1 vbn vbp vcmi vcml s1bb s2bb s3bb sinb srefb rstb lclkb w15 pz_slice_wide
 xfw15 qw15 qbw15 0 w15 0 vdd 0 sg13g2_dfrbp_1
 
+* the sr stages are bistable, and the operating point at slow_cold failed unless they started low
+.nodeset v(d1)=0 v(xslice1.db)={vdd} v(d15)=0 v(xslice15.db)={vdd} v(w1)=0 v(xwide1.db)={vdd} v(w15)=0 v(xwide15.db)={vdd}
+
 .control
 set num_threads=1
 save v(d1) v(d15) v(w1) v(w15) v(vdd)
