@@ -55,8 +55,9 @@ rwn15 swn15 wn15 750
 xwide15 vdd 0 wp15 wn15 tb15 tb1 vbn vbp vcmi vcml s1bb s2bb s3bb sinb srefb rstb lclkb w15 pz_slice_wide
 xfw15 qw15 qbw15 0 w15 0 vdd 0 sg13g2_dfrbp_1
 
-* the sr stages are bistable, and the operating point at slow_cold failed unless they started low
-.nodeset v(d1)=0 v(xslice1.db)={vdd} v(d15)=0 v(xslice15.db)={vdd} v(w1)=0 v(xwide1.db)={vdd} v(w15)=0 v(xwide15.db)={vdd}
+* the sr stages are bistable, and at slow_cold the bias loop's operating point failed in some passes,
+* so both start near their working state; start-up is judged by the startup bench
+.nodeset v(xbias.nb)=0.3 v(d1)=0 v(xslice1.db)={vdd} v(d15)=0 v(xslice15.db)={vdd} v(w1)=0 v(xwide1.db)={vdd} v(w15)=0 v(xwide15.db)={vdd}
 
 .control
 set num_threads=1
