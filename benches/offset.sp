@@ -45,8 +45,8 @@ let span = 0.025
 let steps = 9
 let delta = 0.002
 let period = 4e-9
-let tread = 3.85e-9
-let tcheck_offset = 2.3e-9
+let tread = 5e-9
+let tlatch = 3.85e-9
 let common = 0.25
 set tstep = 10p
 set latchp = xslice.xlatch.op
@@ -103,6 +103,7 @@ let noaz_mv = residual_mv - 1e3 * (vc2 / gain1 + vc3 / gain2)
 let vc2_mv = vc2 * 1e3
 let vc3_mv = vc3 * 1e3
 echo "late_decisions = $&late"
+echo "metastable_decisions = $&metastable"
 echo "vc2_mv = $&vc2_mv"
 echo "vc3_mv = $&vc3_mv"
 if valid = 1

@@ -1,12 +1,15 @@
 * successive approximation of a comparator's threshold inside one transient
-* the deck sets ideal, span, steps, delta, period, tread, tcheck_offset, common, tstep and the latch nodes
+* the deck sets ideal, span, steps, delta, period, tread, tlatch, common, tstep and the latch nodes
 * latchp and latchn; the input is the pair of sources vip and vin around common
+* conversion k is read from d at k * period + tread, in the next cycle before its latch clock, while the sr stage holds it,
+* and the next input is applied there, in that cycle's tracking phase
 let lo = ideal - span
 let hi = ideal + span
 let conversions = steps + 5
 let tstop = conversions * period
 let valid = 1
 let late = 0
+let metastable = 0
 let decisions = vector(conversions) * 0
 let supply = 0
 let vnext = lo
@@ -26,18 +29,39 @@ let k = 0
 while k lt conversions - 1
   let last = length(time) - 1
   let supply = v(vdd)[last]
-  let latch = v($latchp)[last] - v($latchn)[last]
-  let up = latch gt 0
+  let dnow = v(d)[last]
+  let up = dnow gt supply / 2
   let decisions[$&k] = up
 
-* the latch's sign at the end of its window is the decision; a latch still regenerating there is
-* counted, one that never left reset gives none; d is checked against it in the next cycle
-  let decided = abs(latch) gt 0.01
-  if decided and (abs(latch / supply) lt 0.5)
+* the latch's own split at tlatch shows one still regenerating there, which is counted, and one that
+* never left reset, which voids the search
+  let decided = 1
+  let tl = k * period + tlatch
+  let lp = 0
+  let ln = 0
+  meas tran lp find v($latchp) at=$&tl
+  meas tran ln find v($latchn) at=$&tl
+  let latch = lp - ln
+  if abs(latch / supply) lt 0.5
     let late = late + 1
   end
-  if (time[last] lt tpause - period / 10) or (decided eq 0)
+  if abs(latch) lt 1e-3
+    let decided = 0
+  end
+  if time[last] lt tpause - period / 10
     let valid = 0
+  end
+
+* d still between the rails means the input lies inside the latch's metastable window, so the search
+* ends at that input; on the bracket ends, or with a latch that never left reset, there is no figure
+  let settled = abs(dnow / supply - 0.5) gt 0.3
+  if (decided eq 0) or ((settled eq 0) and (k lt 3))
+    let valid = 0
+  end
+  if (settled eq 0) and (k ge 3) and (k lt first_gain)
+    let metastable = metastable + 1
+    let lo = vnext
+    let hi = vnext
   end
 
   echo "conversion $&k: input $&vnext V, decision $&up, valid $&decided"
@@ -48,7 +72,7 @@ while k lt conversions - 1
       let valid = 0
     end
   end
-  if k ge 3 and k lt first_gain
+  if k ge 3 and k lt first_gain and settled
     if up
       let hi = vnext
     else
@@ -87,18 +111,6 @@ while k lt conversions - 1
 end
 let threshold = (lo + hi) / 2
 
-* d must hold each decision at rail level before the next cycle's latch clock
-let k = 0
-while k lt conversions - 1
-  let tcheck = (k + 1) * period + tcheck_offset
-  let dlater = -1
-  meas tran dlater find v(d) at=$&tcheck
-  if (abs(dlater / supply - 0.5) lt 0.3) or ((dlater gt supply / 2) ne decisions[k])
-    let valid = 0
-    echo "conversion $&k: d is $&dlater V before the next latch clock"
-  end
-  let k = k + 1
-end
 if time[length(time) - 1] lt tstop - period / 10
   let valid = 0
 end

@@ -51,6 +51,13 @@ def test_sar_counts_latches_still_regenerating_at_the_read(tmp_path):
     assert figures["late_decisions"] == 13
 
 
+@pytest.mark.parametrize("threshold_mv", [3.21, -7.77])
+def test_sar_ends_at_a_metastable_input_within_its_window(tmp_path, threshold_mv):
+    figures = simulate("sar_toy.sp", tmp_path, thr=f"{threshold_mv}m", window="1m")
+    assert figures["residual_mv"] == pytest.approx(threshold_mv, abs=1.0)
+    assert figures["metastable_decisions"] >= 1
+
+
 def test_sar_garbled_decision_prints_nothing(tmp_path):
     figures = simulate("sar_toy.sp", tmp_path, garble=1)
     assert figures["valid"] == 0

@@ -1,6 +1,6 @@
 toy comparator with a known threshold for the successive approximation
 
-.param thr=3.21m garble=0 flip=0 lclkon=1 swing=0.6
+.param thr=3.21m garble=0 flip=0 lclkon=1 swing=0.6 window=0
 
 vdd vdd 0 1.2
 vip sinp 0 0.25
@@ -23,7 +23,8 @@ bon on 0 v = 0.6 - swing * v(lclk) * tanh((v(hp) - v(hn) - thr) / 1e-6)
 bset set 0 v = v(op) > v(on) ? 1.2 : 0
 sd set dq lclk 0 sw
 cd dq 0 100f
-bd d 0 v = garble > 0 ? 0.6 : (flip > 0 ? 1.2 - v(dq) : v(dq))
+* d stays at mid-supply for inputs within window of the threshold, as a metastable latch leaves it
+bd d 0 v = (garble > 0) || (abs(v(hp) - v(hn) - thr) < window) ? 0.6 : (flip > 0 ? 1.2 - v(dq) : v(dq))
 
 .control
 set num_threads=1
@@ -32,8 +33,8 @@ let span = 0.025
 let steps = 9
 let delta = 0.002
 let period = 4e-9
-let tread = 3.85e-9
-let tcheck_offset = 2.3e-9
+let tread = 4.25e-9
+let tlatch = 3.85e-9
 let common = 0.25
 set tstep = 10p
 set latchp = op
@@ -45,6 +46,7 @@ echo "threshold = $&threshold"
 if valid = 1
   echo "residual_mv = $&residual_mv"
   echo "late_decisions = $&late"
+echo "metastable_decisions = $&metastable"
 end
 .endc
 .end
