@@ -90,20 +90,17 @@ ROWS = [
     ("n", "sinp srefp | srefn sinn"),
     ("c", "dummy:c1p c1p | c1n dummy:c1n"),
     ("p", "s1p | s1n"),
-    ("n", "pre1.mt.0 | pre1.mt.1"),
-    ("n", "pre1.m1.0 pre1.m2.0 | pre1.m2.1 pre1.m1.1"),
+    ("n", "pre1.mt.0 pre1.m1.0 pre1.m2.0 | pre1.m2.1 pre1.m1.1 pre1.mt.1"),
     ("n", "pre1.mr2 pre1.ml2 | pre1.ml1 pre1.mr1"),
     ("p", "pre1.mb2 pre1.mh2 | pre1.mh1 pre1.mb1"),
     ("c", "dummy:c2p c2p | c2n dummy:c2n"),
     ("p", "s2p | s2n"),
-    ("n", "pre2.mt.0 | pre2.mt.1"),
-    ("n", "pre2.m1.0 pre2.m2.0 | pre2.m2.1 pre2.m1.1"),
+    ("n", "pre2.mt.0 pre2.m1.0 pre2.m2.0 | pre2.m2.1 pre2.m1.1 pre2.mt.1"),
     ("n", "pre2.mr2 pre2.ml2 | pre2.ml1 pre2.mr1"),
     ("p", "pre2.mb2 pre2.mh2 | pre2.mh1 pre2.mb1"),
     ("c", "dummy:c3p c3p | c3n dummy:c3n"),
     ("p", "s3p | s3n"),
-    ("n", "lat.tail.0 | lat.tail.1"),
-    ("n", "lat.inp.0 lat.inn.0 | lat.inn.1 lat.inp.1"),
+    ("n", "lat.tail.0 lat.inp.0 lat.inn.0 | lat.inn.1 lat.inp.1 lat.tail.1"),
     ("n", "lat.buf1n_on lat.latn_on | lat.latn_op lat.buf1n_op"),
     ("p", "lat.buf1p_on lat.rst_xp lat.rst_on lat.latp_on | lat.latp_op lat.rst_op lat.rst_xn lat.buf1p_op"),
     ("n", "lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op"),
@@ -111,7 +108,7 @@ ROWS = [
 ]
 
 # the timing and bias bus crosses the slice above this row, away from C1 and C3
-BUS_ROW = 6
+BUS_ROW = 5
 BUS_NETS = ["VBN", "VBP", "VCMI", "VCML", "RST", "S1B", "S2B", "S3B", "SIN", "SREF", "LCLK"]
 EDGE_NETS = {"INP": 0, "INN": 0}
 PORTS = "VDD VSS INP INN RP RN VBN VBP VCMI VCML S1B S2B S3B SIN SREF RST LCLK D".split()
@@ -132,7 +129,7 @@ DROPPED = {(8, 2), (5, 2), (31, 2), (63, 0), (32, 0), (40, 0)}
 GRID = 0.005
 VIA = 0.19
 WIRE = 0.2
-TRACK_PITCH = 0.46
+TRACK_PITCH = 0.56
 TRUNK_PITCH = 0.5
 DEVICE_GAP = 0.4
 CAP_GAP = 1.2
@@ -357,6 +354,9 @@ def band_trunks(channels):
             column = take(span)
             trunks[left] = (column, ("left",))
             trunks[right] = (column, ("right",))
+
+    # an empty column keeps the bus trunks off the signal pairs
+    used.append([(0, len(ROWS))])
     for net in sorted(set(spans) - set(trunks), key=lambda n: (spans[n][0], n)):
         trunks[net] = (take(spans[net]), ("left", "right"))
     return trunks, len(used)
@@ -368,7 +368,7 @@ def local_trunks(channels, trunks, rows, centre, limit):
     taken = {}
     for net, (column, sides) in trunks.items():
         for side in sides:
-            taken.setdefault((column, side), []).append(spans[net])
+            taken.setdefault((column, side), []).append((*spans[net], net in BUS_NETS))
     for index, row in enumerate(rows):
         for px, py, net, layer in row["terminals"]:
             if layer != METAL4:
@@ -377,10 +377,16 @@ def local_trunks(channels, trunks, rows, centre, limit):
             side = "left" if px < centre else "right"
             for column in range(limit):
                 if abs(0.4 + column * TRUNK_PITCH - offset) < TRUNK_PITCH:
-                    taken.setdefault((column, side), []).append((index, index))
+                    taken.setdefault((column, side), []).append((index, index, None))
 
-    def free(column, sides, span):
-        return all(span[1] < a or b < span[0] for side in sides for a, b in taken.get((column, side), []))
+    # a bus trunk and a signal trunk are never neighbours where their spans overlap
+    def free(column, sides, span, quiet):
+        for side in sides:
+            for near in (column - 1, column, column + 1):
+                for a, b, kind in taken.get((near, side), []):
+                    if span[1] >= a and b >= span[0] and (near == column or kind not in (None, quiet)):
+                        return False
+        return True
 
     def reach(nets):
         offsets = sorted(abs(px - centre) for row in rows for px, _, net, _ in row["terminals"] if net in nets)
@@ -403,9 +409,10 @@ def local_trunks(channels, trunks, rows, centre, limit):
     for nets, span, sides in plan:
         want = (reach(nets) - 0.4) / TRUNK_PITCH
         order = sorted(range(limit), key=lambda c: (abs(c - want), c))
-        column = next(c for c in order if free(c, sides, span))
+        quiet = nets[0] in BUS_NETS
+        column = next(c for c in order if free(c, sides, span, quiet))
         for side in sides:
-            taken.setdefault((column, side), []).append(span)
+            taken.setdefault((column, side), []).append((*span, quiet))
         if len(nets) == 2:
             trunks[nets[0]] = (column, ("left",))
             trunks[nets[1]] = (column, ("right",))
