@@ -607,10 +607,10 @@ def build(out_path):
                 if a1 + 0.25 <= 2 * centre - a1:
                     groups.append([{net: tuple(intervals[net]), other: tuple(intervals[other])}])
                 else:
-                    # a pair that crosses the centre line takes two tracks, so each is fenced by a
-                    # grounded track and neither sees a neighbour the other does not
-                    below, above = f"shield.{net}.below", f"shield.{net}.above"
-                    fence = (RAIL / 2 - 0.145, max(a1, 2 * centre - a0))
+                    # a pair that crosses the centre line takes two tracks between two empty ones,
+                    # so neither sees a neighbour the other does not
+                    below, above = f"empty.{net}.below", f"empty.{net}.above"
+                    fence = (min(a0, 2 * centre - a1) - 0.3, max(a1, 2 * centre - a0) + 0.3)
                     intervals[below] = list(fence)
                     intervals[above] = list(fence)
                     groups.append([{below: fence}, {net: tuple(intervals[net])},
@@ -665,9 +665,11 @@ def build(out_path):
             final.box(layer, px - WIRE / 2, low - 0.145, px + WIRE / 2, high + 0.145)
             final.via(VIA2 if layer == METAL2 else VIA3, px, ty)
         for net, (x0, x1) in row["intervals"].items():
+            if net.startswith("empty."):
+                continue
             ty = track_y[(net, index)]
             final.box(METAL3, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
-            if net == "VSS" or net.startswith("shield."):
+            if net == "VSS":
                 final.via(VIA3, RAIL / 2, ty)
             if net == "VDD":
                 final.via(VIA3, width - RAIL / 2, ty)
