@@ -102,7 +102,7 @@ ROWS = [
     ("p", "s3p | s3n"),
     ("n", "lat.tail.0 lat.inp.0 lat.inn.0 | lat.inn.1 lat.inp.1 lat.tail.1"),
     ("n", "lat.buf1n_on lat.latn_on | lat.latn_op lat.buf1n_op"),
-    ("p", "lat.buf1p_on lat.rst_xp lat.rst_on lat.latp_on | lat.latp_op lat.rst_op lat.rst_xn lat.buf1p_op"),
+    ("p", "lat.buf1p_on lat.rst_on lat.latp_on lat.rst_xp | lat.rst_xn lat.latp_op lat.rst_op lat.buf1p_op"),
     ("n", "lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op"),
     ("p", "lat.buf2p_on lat.srp_d1 lat.srp_d2 | lat.srp_db2 lat.srp_db1 lat.buf2p_op"),
 ]
@@ -133,7 +133,7 @@ TRACK_PITCH = 0.56
 TRUNK_PITCH = 0.5
 DEVICE_GAP = 0.4
 CAP_GAP = 1.2
-CENTRE_GAP = 0.8
+CENTRE_GAP = 1.6
 RAIL = 2.0
 EDGE = 1.0
 
