@@ -34,7 +34,7 @@ while k lt conversions - 1
   let decisions[$&k] = up
 
 * the latch's own split at tlatch shows one still regenerating there, which is counted, and one that
-* never left reset, which voids the search
+* never left reset (no split, neither output discharged), which voids the search
   let decided = 1
   let tl = k * period + tlatch
   let lp = 0
@@ -45,7 +45,7 @@ while k lt conversions - 1
   if abs(latch / supply) lt 0.5
     let late = late + 1
   end
-  if abs(latch) lt 1e-3
+  if (abs(latch) lt 1e-3) and (min(lp, ln) ge supply / 2)
     let decided = 0
   end
   if time[last] lt tpause - period / 10
