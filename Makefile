@@ -18,11 +18,15 @@ sim-ramp:
 sim-sine:
 	signoff sim $(CONFIG) sine --corner typical
 
-test: deps
+# every configuration in signoff/ is signed off; the verdict of each is kept, and any failure fails the target
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # review runs, outside ci
 # review/review.toml adds the crossing corners and the review benches to the project's
