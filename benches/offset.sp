@@ -34,6 +34,10 @@ xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 * the sr stage is bistable too, and with mismatch at slow_cold its operating point failed unless started low
 .nodeset v(d)=0 v(xslice.db)={vdd}
 
+* one slow_cold sample's first operating point diverged with every stepping method; 1 tohm on each node
+* settled it and leaks a picoampere, far below any current of the slice
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(vdd) v(d) v(ph1) v(lclk) v(xslice.xlatch.op) v(xslice.xlatch.on)

@@ -33,7 +33,7 @@ Trials on copies of that run deck at slow_cold, each run once with ngspice in ba
    * - RST devices 4 um each, RST pulse 1.26 ns (rppd 120 um instead of 50 um)
      - no wrong decision, t_decide 1.74 ns against 2.0 ns
 
-Status. Not fixed yet. The second trial passes with little margin, so the preamp's own settling during autozero needs to be faster as well, and both changes move the offset and noise figures at every corner. This belongs to the corner work and stays in signoff/pending with the figures above.
+Fix. The RST short was replaced by reset load fingers, with the bleeds switched off during RST so the loads carry the whole branch current, and one shared phase generator drives every switch with edges sized for fifteen slices (see the sections below). The decision bench, now through 750 ohm a side, decides every case correctly at every corner, with 2.9 mV of memory left at slow_cold.
 
 Ramp decisions read too early at the slow corners
 -------------------------------------------------
@@ -59,3 +59,68 @@ Decision timed on the StrongARM outputs only
 The first decision bench timed every case on the StrongARM outputs. After an opposite previous decision, D itself settles later, through the SR latch, so a slow SR latch could pass the row.
 
 Fix. After an opposite previous decision the bench times the last crossing of D itself. After a same-sign decision D does not move, so the StrongARM time plus the worst SR delay seen in the run is used. The bench printed 0.99 ns at typical with ``signoff sim signoff/pinzel.toml decision --corner typical``.
+
+Bleed fed through a load-type finger collapsed the stage gain
+-------------------------------------------------------------
+
+To clamp the compare-phase swing, each bleed was first fed into its output through an NMOS finger with its gate at VDD, so that the bleed would stop where the diode load stops. In ``signoff sim signoff/pinzel.toml decision --corner typical`` on 2026-12-23 the stage gain fell to about 1.5 and the gain to the latch at LCLK to 1.2.
+
+Cause. At the diode's gate-source voltage the finger (3.5 um, 0.13 um) could not carry the 60 uA of the bleed, so the bleed's drain rose to 1.0 V, the PMOS left saturation, and the finger behaved as a second diode load. A finger wide enough for the current loads each output with 15 to 20 fF of channel.
+
+Fix. Each bleed drives its output directly through a small PMOS switch on its drain side, which RST opens. During RST the diode loads and the reset fingers carry the whole branch current, so the output recovers at the full pair current and with about four times the load's transconductance. The compare-phase swing is no longer clamped; RST recovers it.
+
+Latch clock too early for the preamps, then too late at the slow corners
+-----------------------------------------------------------------------
+
+With the latch clock delayed from PH2, SREF closed 0.3 ns (typical) to 0.6 ns (slow corners) after PH2, and the gain to the latch at LCLK was under 2 at every corner. Timed from SREF through the same RC copy (26 kohm), the gain rose to 5 to 9, but at slow_cold the decision fell past the end of the cycle (21 wrong decisions), because LCLK came 1.1 ns after SREF.
+
+Fix. The latch clock is an RC copy of SREF, of 7 kohm, so every corner gives the preamps the same share of the compare phase. The release chain and the SIN and SREF drivers were sized up so SREF follows PH2 by 0.21 ns at typical and 0.42 ns at the slow corners. Runs of the decision bench, one a corner, gave 1.09, 1.82, 1.77 and 0.87 ns at typical, slow_hot, slow_cold and fast_cold, and 6.1, 5.0, 9.0 and 4.3 for the gain at LCLK.
+
+Extracted wiring far above the estimates
+----------------------------------------
+
+The first drawn slice (``signoff run`` of a copy of signoff/pz_slice.toml on cell files without their wire capacitors) extracted 18 fF on the C1 bottom plates, 19 fF on preamp 1's inputs, 21 fF on its outputs, 14.5 fF on the latch inputs and 10 to 11 fF on the latch's inner nodes, against estimates of 0.5 to 8 fF. With those loads put into the schematic, the decision bench gave no figure at slow_hot (12 wrong decisions) and slow_cold (2), and gains at LCLK of 3.2 to 5.2.
+
+Three attempts on copies of the tree, each the decision bench run once a corner on 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change, with the extracted loads
+     - Result
+   * - faster latch (cross-coupled pairs back to 3 um / 0.25 um and 1 um / 0.13 um)
+     - every decision right, 1.84 ns at slow_hot and 1.94 ns at slow_cold, but gain 3.3 at slow_hot and 6.2 mV of memory at slow_cold
+   * - the same latch with preamps at 240 uA (all preamp widths 1.5 times)
+     - every decision right, gain 3.1 to 5.1 and 2.0 at fast_cold, memory 6.4 mV at fast_cold
+   * - the same latch with C2 of 100 fF and C3 of 150 fF
+     - gain 4.3 at slow_hot, but memory of 9.7 to 13.3 mV and wrong decisions at slow_cold, typical and fast_cold
+
+The second layout pass brought the total wiring from 703 fF to 589 fF, the coupling-capacitor nodes to 11 to 19 fF, and left the latch's buffer and SR nets at 5 to 8 fF. The extracted slice still decides wrongly at slow_hot, mainly through the buffer nets that fall through the 0.3 um NMOS of the first buffer.
+
+Status. Not fixed. The schematic keeps its estimated wire loads as the budget that the layout must meet, and signoff/pinzel.toml has no layout key, so every slice row is still judged on the schematic. signoff/pending lists the extracted slice's timing and the layout items.
+
+Offset search voided by slow decisions near the threshold
+---------------------------------------------------------
+
+The first one-transient offset search read the latch at 3.85 ns into each conversion and voided the sample when the latch had not split. With the present slice at slow_hot all six samples of ``signoff sim signoff/pinzel.toml offset --corner slow_hot --samples 6`` printed nothing.
+
+Cause. Near the threshold the search gives inputs of 0.1 to 0.5 mV, and at slow_hot the latch is still regenerating, or resetting, at that instant. D then settles late through the SR stage, after the next tracking phase has begun.
+
+Fix. Each decision is read from D at 1.0 ns into the next conversion, while the SR stage holds it, and the next input is applied there, in the tracking phase. A D still between the rails then means the input lies inside the latch's metastable window, so the search ends at that input and the bench counts it as a metastable decision. A latch that never fired (no split and neither output discharged) still voids the sample. The same six samples then gave a residual of 0.56 mV sigma and one metastable decision.
+
+Sine code errors once sampled at S3's release
+---------------------------------------------
+
+With the ideal quantiser sampling at S3's release, measured in the deck, less the input network's delay from an AC run, the sine bench's first run at typical, on the cells before the final preamp and latch sizes, gave 11 code errors (0.235 ns delay, release at 2.221 ns), all on the steep parts of the sine; a fixed instant of 1.95 ns had given none. With the final cells the whole run on commit 40d7f89 gave none (release at 2.174 ns, 0.235 ns delay), so the row holds without a fitted reference. The preamps' own delay between the input and C3 is still not in the reference, and a slower slice would show it again.
+
+Overrange recovery
+------------------
+
+The overrange bench converts inputs a quarter LSB beyond thresholds 1, 8 and 15 after +/-1.5 x full scale. Its first runs, on the cells before the final preamp and latch sizes, gave 2, 4, 7 and 4 wrong conversions at typical, slow_hot, slow_cold and fast_cold; the whole run on commit 40d7f89, with the final cells, gave 2, 0, 2 and 4. Slices 1 and 15 read wrongly on their inward side after either previous sign, so their thresholds sit about 5 mV inside the ladder's, which matches the SIN-width review (0.20 LSB at typical for SIN twice as wide). At slow_cold slices 7 to 9 also read 6 to 18 mV toward the opposite of the previous input, the opposite-sign memory of the preamps. Open, and listed in signoff/pending.
+
+Offset sample without an operating point at slow_cold
+-----------------------------------------------------
+
+In the whole run on commit 40d7f89, sample 13 of the offset bench at slow_cold stopped at its first operating point: gmin stepping, source stepping and the transient operating point all failed, with every node at NaN. A plain ``op`` of the same deck converged, and so did a run without the search's first change of the input, so the Newton iteration was marginal rather than the circuit bistable.
+
+Fix. The offset deck sets ``.option rshunt=1e12``, a 1 Tohm conductance from every node to ground, which leaks about 1 pA. A copy of that sample's deck with the option converged at once, and ``signoff sim signoff/pinzel.toml offset --corner slow_cold --samples 24`` then gave all 24 samples, 1.88 mV sigma.

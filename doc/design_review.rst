@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work. The table keeps each finding with the run that covers it and that run's result, failures included. Every run was made on the schematic on 2026-12-22. The runs are named as follows.
+The plan was reviewed before design work, and again after the first whole converter ran. The tables keep each finding with the run that covers it and that run's result, failures included. The first table's runs were made on the schematic on 2026-12-22, on the first cut. The runs are named as follows.
 
 .. list-table::
    :header-rows: 1
@@ -74,3 +74,76 @@ The plan was reviewed before design work. The table keeps each finding with the 
      - a late D could pass the row
      - for an opposite previous decision the bench times the last crossing of D itself
      - whole run, figures as in the memory row above.
+
+Second round
+------------
+
+The first whole converter was read as a review would read it, and then the revised plan was read by a reviewer who had no part in it. Findings 11 to 24 and their fixes are below. Unless a row says otherwise, its figures are from the whole run of this round, ``.ci/run`` on a fresh clone of commit 40d7f89 on 2026-12-23, on the schematic with its estimated wire loads, at typical, slow_hot, slow_cold and fast_cold in that order. The offset figures are sigmas of 24 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Fix
+     - Test or run, and result
+   * - 11, 21, 22: memory of a full-scale previous input; shared input source; output short with no overdrive
+     - one phase generator with drivers for fifteen slices; input switches 8 um and S1 12 um; the short replaced by reset load fingers, with the bleeds switched off by RST so the loads carry the whole branch current; single-slice benches drive the slice through 750 ohm a side
+     - decision bench: every case decided correctly at every corner, memory 0.32, 0.38, 2.94 and 0.85 mV (2 mV budget missed at slow_cold). Overrange bench: 2, 0, 2 and 4 wrong conversions, listed in signoff/pending. Open
+   * - 12: ladder kick left at LCLK
+     - ladder segments of 50 ohm (rppd 10 um wide), 800 ohm in all
+     - overrange bench prints the worst tap error at LCLK. Before the change 0.169 LSB at typical; with 50 ohm segments 0.060, 0.016, 0.043 and 0.089 LSB, under 0.1 LSB at every corner
+   * - 13, 23: gain at LCLK and latch offset
+     - preamp at 160 uA with 64 uA bleeds; latch input pair 6 um / 0.5 um and cross-coupled pairs 4 um / 0.4 um and 1.5 um / 0.3 um; LCLK timed from SREF
+     - decision bench gain at LCLK 6.1, 5.1, 9.0 and 4.4 (5 missed at fast_cold). Latch offset 5.3 mV sigma at slow_hot from a scratch ramp deck of the latch alone with 12 seeds, not kept in the project. Residual offset 0.94, 1.40, 1.88 and 1.32 mV, within the 2.0 mV margin at every corner (slow_cold from the rerun after the shunt option, see the design notes)
+   * - 14: noise bench
+     - floating nodes held at their transient level, no figure unless each is within 5 mV; held term with S1 and S2 open; latch term
+     - noise bench 0.55, 0.69, 0.48 and 0.56 mV, within the 1.0 mV margin; held nodes within 0.8 mV of their transient level
+   * - 15: start-up timed on one output
+     - every bias output timed into 2% of its design value; VCMI and VCML replicas at 60 uA
+     - startup bench 0.51, 0.64, 0.67 and 0.39 us
+   * - 16: an empty crossing search passed
+     - an empty search is a wrong decision (benches/decision.ctl)
+     - tests/test_bench_control.py on tests/cases/decision_toy.sp: a missing crossing prints no t_decide_ns
+   * - 17: release steps and SREF late; SIN charge on the latch input
+     - one shared generator; SREF is the NAND of PH2 and not SIN, 0.04 to 0.08 ns after SIN opens; LCLK is an RC copy of SREF
+     - SIN-width copy (``make review-sin-width``): 0.20 LSB at typical against 0.05 LSB; slow_cold did not complete. Open
+   * - 18, 24: offset bench with a settled autozero and no previous decision
+     - one transient a sample; a successive approximation in the deck (benches/sar.ctl) moves the input from the slice's own decisions, read from D in the next conversion; gains at LCLK; offset without autozero estimated from C2 and C3
+     - offset bench, about 23 s a sample. Offset without autozero, estimate, 10.2, 7.4, 8.0 and 13.0 mV. tests/test_bench_control.py on tests/cases/sar_toy.sp
+   * - 19: sine reference sampled at a fixed instant
+     - the instant is measured from S3's release in the deck
+     - sine bench: sampling instant 2.174 ns after the cycle start, spread 0.24 ps, input delay 0.235 ns, 0 code errors at typical. The bench's first run, on earlier cells, gave 11
+   * - 20: CI time
+     - shared phase generator (about 1,000 devices in the converter); bench times printed
+     - whole run, see the README
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once, outside CI, with ``make crossings`` on 2026-12-23 (commit 40d7f89 with the present cells), at the three crossings that the specification's ranges allow beside the sign-off corners. The decision bench stands for the slice, the loop and start-up benches for the bias, and the overrange bench for the ladder and the converter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 1.08 V, 105 C
+     - ss, 1.08 V, 105 C, rppd and MIM at bcs
+     - ff, 1.32 V, 0 C, rppd and MIM at wcs
+   * - decision
+     - 1.40 ns
+     - no figure: 7 of 8 cases wrong, gain 3.1 at LCLK (the shorter rppd delay of the latch clock)
+     - 0.88 ns, memory 4.0 mV
+   * - loop
+     - no figure: 14.6 uA against the bench's 10 uA +/- 25% running window
+     - no figure: 15.0 uA, as at the left
+     - -6.5 dB
+   * - startup
+     - no figure, as the loop
+     - no figure, as the loop
+     - 0.55 us
+   * - overrange
+     - 0 wrong conversions, tap error at LCLK 0.030 LSB
+     - 0 wrong conversions, 0.010 LSB
+     - 3 wrong conversions, tap error at LCLK 0.098 LSB
+
+The decision failure at ss with fast passives is a fault of the slice's timing, and the overrange errors at ff with slow passives are the same fault as at the sign-off corners; both are listed in signoff/pending. At the two hot crossings with a low rppd the constant-gm current is 46% and 50% above its typical value, which the bias benches' running window of 25% reads as a dead bias; the bias itself runs, and the window or the bias's spread must change. Both are listed in signoff/pending.
