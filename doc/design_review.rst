@@ -78,7 +78,7 @@ The plan was reviewed before design work, and again after the first whole conver
 Second round
 ------------
 
-The first whole converter was read as a review would read it, and then the revised plan was read by a reviewer who had no part in it. Findings 11 to 24 and their fixes are below. Unless a row says otherwise, its figures are from the whole run of this round, ``.ci/run`` on a fresh clone of commit 40d7f89 on 2026-12-23, on the schematic with its estimated wire loads, at typical, slow_hot, slow_cold and fast_cold in that order. The offset figures are sigmas of 24 fixed-seed samples.
+The first whole converter was read as a review would read it, and then the revised plan was read by a reviewer who had no part in it. Findings 11 to 24 and their fixes are below. Unless a row says otherwise, its figures are from the whole run of this round, ``.ci/run`` on a fresh clone of commit 07edc69 on 2026-12-23, on the schematic with its estimated wire loads, at typical, slow_hot, slow_cold and fast_cold in that order. The offset figures are sigmas of 24 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The first whole converter was read as a review would read it, and then the revis
      - overrange bench prints the worst tap error at LCLK. Before the change 0.169 LSB at typical; with 50 ohm segments 0.060, 0.016, 0.043 and 0.089 LSB, under 0.1 LSB at every corner
    * - 13, 23: gain at LCLK and latch offset
      - preamp at 160 uA with 64 uA bleeds; latch input pair 6 um / 0.5 um and cross-coupled pairs 4 um / 0.4 um and 1.5 um / 0.3 um; LCLK timed from SREF
-     - decision bench gain at LCLK 6.1, 5.1, 9.0 and 4.4 (5 missed at fast_cold). Latch offset 5.3 mV sigma at slow_hot from a scratch ramp deck of the latch alone with 12 seeds, not kept in the project. Residual offset 0.94, 1.40, 1.88 and 1.32 mV, within the 2.0 mV margin at every corner (slow_cold from the rerun after the shunt option, see the design notes)
+     - decision bench gain at LCLK 6.1, 5.1, 9.0 and 4.4 (5 missed at fast_cold). Latch offset 5.3 mV sigma at slow_hot from a scratch ramp deck of the latch alone with 12 seeds, not kept in the project. Residual offset 0.94, 1.40, 1.88 and 1.32 mV, within the 2.0 mV margin at every corner
    * - 14: noise bench
      - floating nodes held at their transient level, no figure unless each is within 5 mV; held term with S1 and S2 open; latch term
      - noise bench 0.55, 0.69, 0.48 and 0.56 mV, within the 1.0 mV margin; held nodes within 0.8 mV of their transient level
@@ -115,7 +115,7 @@ The first whole converter was read as a review would read it, and then the revis
      - sine bench: sampling instant 2.174 ns after the cycle start, spread 0.24 ps, input delay 0.235 ns, 0 code errors at typical. The bench's first run, on earlier cells, gave 11
    * - 20: CI time
      - shared phase generator (about 1,000 devices in the converter); bench times printed
-     - whole run, see the README
+     - whole run: 3095 s for all of ``.ci/run`` on 8 cores, over the 45-minute aim. The longest runs were a ramp (2655 s, about 1,000 devices, its time spent in device evaluation), the sine (1252 s) and the overrange bench (602 s); 96 offset samples took 2781 s in all. Open
 
 Corner crossings
 ----------------

@@ -30,7 +30,7 @@ Device sizes are argued from the gm/ID and inverter-delay tables in sizing/table
 
 ## Results
 
-The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit 40d7f89 on 2026-12-23, except the slow_cold offset, whose sample 13 failed its first operating point there; it is from `signoff sim signoff/pinzel.toml offset --corner slow_cold --samples 24` once the offset bench had its shunt option (see doc/design_notes.rst). The run of the final commit is named in the closing section below. Every figure is from the schematic with its estimated wire loads: the slice is drawn, but not yet judged extracted (see Layout). Offset is the sigma of 24 fixed-seed samples at each corner. A dash means the run printed no figure, and the reason is in signoff/pending.
+The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit 07edc69 on 2026-12-23 (3095 s on 8 cores). Every figure is from the schematic with its estimated wire loads: the slice is drawn, but not yet judged extracted (see Layout). Offset is the sigma of 24 fixed-seed samples at each corner. A dash means the run printed no figure, and the reason is in signoff/pending.
 
 | Row | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Not met: overrange_code_errors, whose end thresholds sit a few mV inside the lad
 
 ![Codes on the ramp and the sine at typical](doc/pinzel_codes_typical.png)
 
-The plot is written by pinzel/plot.py from the typical ramp and sine run folders of the whole run above (`make sim` makes the same plot from its own runs).
+The plot is written by pinzel/plot.py from the typical ramp and sine run folders of the run on commit 40d7f89, whose cells, ramp and sine benches are those of 07edc69 and whose figures are the same (`make sim` makes the same plot from its own runs).
 
 ## Layout
 
@@ -66,7 +66,7 @@ pz_slice is drawn by layout/pz_slice.py, which places the kit's PCells from a de
 ## Set-up
 
     make sim        # converter at typical on a slow ramp and a sine, plotted; about 40 minutes on 8 cores
-    make test       # the layout, pytest and the sign-off of every configuration in signoff/, as CI runs it; about 47 minutes on 8 cores
+    make test       # the layout, pytest and the sign-off of every configuration in signoff/, as CI runs it; about 52 minutes on 8 cores
 
 `make sim` writes build/pinzel_codes.png. The review runs outside CI go through `signoff sim` on review/review.toml, which adds the corner crossings and the review benches to the project's configuration: `make crossings` (each block's shortest bench at the three crossings), `make review` (switches, preamp margins, SIN-width copy) and `make review-dead-bias` (the bias at about half its current, on a patched copy). Their results are kept in doc/design_review.rst. `make layout` writes build/layout/pz_slice.gds.
 
