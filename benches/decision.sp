@@ -1,7 +1,6 @@
 pinzel decision: 6.25 mV overdrive after full-scale and 1.5 x full-scale inputs of either sign
 
 .include fourteen_slices.spice
-.param lsb=0.025
 
 vdd vdd 0 {vdd}
 

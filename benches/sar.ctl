@@ -10,7 +10,6 @@ let tstop = conversions * period
 let valid = 1
 let late = 0
 let metastable = 0
-let decisions = vector(conversions) * 0
 let supply = 0
 let vnext = lo
 
@@ -31,7 +30,6 @@ while k lt conversions - 1
   let supply = v(vdd)[last]
   let dnow = v(d)[last]
   let up = dnow gt supply / 2
-  let decisions[$&k] = up
 
 * the latch's own split at tlatch shows one still regenerating there, which is counted, and one that
 * never left reset (no split, neither output discharged), which voids the search
