@@ -37,11 +37,4 @@ xsrp_db2 DB D VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xsrn_db1 DB D srdb VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series pair, wide for the falling edge
 xsrn_db2 srdb resetb VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series pair, wide for the falling edge
 
-* estimated wire loads
-cw_xp xp VSS 0.5f
-cw_xn xn VSS 0.5f
-cw_op op VSS 1f
-cw_on on VSS 1f
-cw_tail tail VSS 0.5f
-
 .ends pz_latch

@@ -21,11 +21,4 @@ xmr2 VDD RST OUTP VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u 
 * tail
 xmt tail VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; sixteen bias units, 160 ua
 
-* estimated wiring
-cwt tail VSS 2f
-cwp OUTP VSS 2f
-cwn OUTN VSS 2f
-cwbp blp VSS 1f
-cwbn bln VSS 1f
-
 .ends pz_preamp

@@ -38,18 +38,4 @@ xs3n ln S3B VCML VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u p
 
 xlatch VDD VSS lp ln LCLK D db pz_latch
 
-* bottom plate parasitics and wiring
-cwap ap VSS 8f
-cwan an VSS 8f
-cwp1p p1p VSS 1f
-cwp1n p1n VSS 1f
-cwo1p o1p VSS 4f
-cwo1n o1n VSS 4f
-cwp2p p2p VSS 1f
-cwp2n p2n VSS 1f
-cwo2p o2p VSS 5f
-cwo2n o2n VSS 5f
-cwlp lp VSS 1f
-cwln ln VSS 1f
-
 .ends pz_slice
