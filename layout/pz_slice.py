@@ -79,7 +79,7 @@ INSTANCES = [
 
 # devices drawn as several parallel units, for common centroid and the mirror
 SPLIT = {"pre1.m1": 2, "pre1.m2": 2, "pre1.mt": 2, "pre2.m1": 2, "pre2.m2": 2, "pre2.mt": 2,
-         "lat.tail": 2, "lat.inp": 2, "lat.inn": 2}
+         "lat.tail": 2}
 
 # dummy capacitors at the array edges take this width and their neighbour's length
 DUMMY_WIDTH = 2.5
@@ -100,17 +100,17 @@ ROWS = [
     ("p", "pre2.mb2 pre2.mh2 | pre2.mh1 pre2.mb1"),
     ("c", "dummy:c3p c3p | c3n dummy:c3n"),
     ("p", "s3p | s3n"),
-    ("n", "lat.tail.0 lat.inp.0 lat.inn.0 | lat.inn.1 lat.inp.1 lat.tail.1"),
+    ("n", "lat.inp lat.tail.0 | lat.tail.1 lat.inn"),
     ("n", "lat.buf1n_on lat.latn_on | lat.latn_op lat.buf1n_op"),
     ("p", "lat.buf1p_on lat.rst_on lat.latp_on lat.rst_xp | lat.rst_xn lat.latp_op lat.rst_op lat.buf1p_op"),
     ("n", "lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op"),
     ("p", "lat.buf2p_on lat.srp_d1 lat.srp_d2 | lat.srp_db2 lat.srp_db1 lat.buf2p_op"),
 ]
 
-# the timing and bias bus crosses the slice above this row, away from C1 and C3
-BUS_ROW = 5
+# every bus net crosses the slice in the channel of the first row that uses it
 BUS_NETS = ["VBN", "VBP", "VCMI", "VCML", "RST", "S1B", "S2B", "S3B", "SIN", "SREF", "LCLK"]
 EDGE_NETS = {"INP": 0, "INN": 0}
+SWITCHING = {"LCLK", "RST", "SIN", "SREF", "S1B", "S2B", "S3B", "D", "db"}
 PORTS = "VDD VSS INP INN RP RN VBN VBP VCMI VCML S1B S2B S3B SIN SREF RST LCLK D".split()
 MIRROR_NETS = [("ap", "an"), ("p1p", "p1n"), ("p2p", "p2n"), ("o1p", "o1n"), ("o2p", "o2n"),
                ("lp", "ln"), ("INP", "INN"), ("RP", "RN"), ("pre1.blp", "pre1.bln"),
@@ -135,6 +135,7 @@ DEVICE_GAP = 0.4
 CAP_GAP = 1.2
 CENTRE_GAP = 1.6
 RAIL = 2.0
+SLICE_WIDTH = 54.0
 EDGE = 1.0
 
 
@@ -237,7 +238,9 @@ def mos_terminals(source, model, pins, h):
     drain, gate, source_net = pins
     # source and drain vias sit at the strips' gate end, so the stubs do not run along the device
     via_y = h - (0.105 if h >= 0.6 else 0.17)
-    terminals = [(x, via_y, source_net if i % 2 == 0 else drain, "sd") for i, x in enumerate(strips)]
+    # the strip beside the gate's via is a source, so the drain and gate stubs are never neighbours
+    last = len(strips) - 1
+    terminals = [(x, via_y, source_net if (last - i) % 2 == 0 else drain, "sd") for i, x in enumerate(strips)]
     gate_x = activ + 0.26
     terminals.append((gate_x, h + 0.355, gate, "gate"))
     return terminals, fingers, activ
@@ -316,11 +319,15 @@ def net_channels(unit_table):
         for name in text.replace("|", " ").split():
             for net in unit_table[name][1]:
                 channels.setdefault(net, set()).add(index)
-    for net in BUS_NETS:
-        channels.setdefault(net, set()).add(BUS_ROW)
     for net, index in EDGE_NETS.items():
         channels.setdefault(net, set()).add(index)
     return channels
+
+
+def crossing_rows(channels):
+    rows = {net: min(i for i in channels[net] if ROWS[i][0] != "c") for net in BUS_NETS}
+    rows.update(EDGE_NETS)
+    return rows
 
 
 def trunk_spans(channels):
@@ -363,12 +370,16 @@ def band_trunks(channels):
 
 
 # trunks that stay between capacitor rows run beside their own devices
-def local_trunks(channels, trunks, rows, centre, limit):
+def local_trunks(channels, trunks, rows, centre, limit, band_columns, spread):
     spans = trunk_spans(channels)
     taken = {}
     for net, (column, sides) in trunks.items():
         for side in sides:
-            taken.setdefault((column, side), []).append((*spans[net], net in BUS_NETS))
+            taken.setdefault((column, side), []).append((*spans[net], net in BUS_NETS, net in SWITCHING))
+    for column in range(band_columns):
+        if column % spread:
+            for side in ("left", "right"):
+                taken.setdefault((column, side), []).append((0, len(ROWS), "gap", False))
     for index, row in enumerate(rows):
         for px, py, net, layer in row["terminals"]:
             if layer != METAL4:
@@ -377,14 +388,17 @@ def local_trunks(channels, trunks, rows, centre, limit):
             side = "left" if px < centre else "right"
             for column in range(limit):
                 if abs(0.4 + column * TRUNK_PITCH - offset) < TRUNK_PITCH:
-                    taken.setdefault((column, side), []).append((index, index, None))
+                    taken.setdefault((column, side), []).append((index, index, None, False))
 
-    # a bus trunk and a signal trunk are never neighbours where their spans overlap
-    def free(column, sides, span, quiet):
+    # a bus trunk and a signal trunk are never neighbours where their spans overlap, nor are two
+    # switching trunks
+    def free(column, sides, span, quiet, switching):
         for side in sides:
             for near in (column - 1, column, column + 1):
-                for a, b, kind in taken.get((near, side), []):
-                    if span[1] >= a and b >= span[0] and (near == column or kind not in (None, quiet)):
+                for a, b, kind, other in taken.get((near, side), []):
+                    if span[1] < a or b < span[0]:
+                        continue
+                    if near == column or kind not in (None, quiet, "gap") or (switching and other):
                         return False
         return True
 
@@ -410,9 +424,10 @@ def local_trunks(channels, trunks, rows, centre, limit):
         want = (reach(nets) - 0.4) / TRUNK_PITCH
         order = sorted(range(limit), key=lambda c: (abs(c - want), c))
         quiet = nets[0] in BUS_NETS
-        column = next(c for c in order if free(c, sides, span, quiet))
+        switching = any(net in SWITCHING for net in nets)
+        column = next(c for c in order if free(c, sides, span, quiet, switching))
         for side in sides:
-            taken.setdefault((column, side), []).append((*span, quiet))
+            taken.setdefault((column, side), []).append((*span, quiet, switching))
         if len(nets) == 2:
             trunks[nets[0]] = (column, ("left",))
             trunks[nets[1]] = (column, ("right",))
@@ -421,15 +436,29 @@ def local_trunks(channels, trunks, rows, centre, limit):
     return trunks
 
 
-# left-edge packing; a group takes consecutive tracks, one load of wires on each
+# left-edge packing; a group takes consecutive tracks, one load of wires on each. Two switching
+# nets never take neighbouring tracks where they overlap, so a clock sees no other clock beside it
 def pack(groups):
     tracks = []
     result = {}
 
+    def overlaps(x0, x1, a, b, margin):
+        return not (x1 + margin <= a or b + margin <= x0)
+
     def fits(index, load):
         if index >= len(tracks):
             return True
-        return all(x1 + 0.25 <= a or b + 0.25 <= x0 for x0, x1 in load.values() for a, b in tracks[index])
+        return not any(overlaps(x0, x1, a, b, 0.25) for x0, x1 in load.values() for a, b, _ in tracks[index])
+
+    def apart(index, load):
+        for net, (x0, x1) in load.items():
+            if net not in SWITCHING:
+                continue
+            for near in (index - 1, index + 1):
+                if 0 <= near < len(tracks) and any(other in SWITCHING and other != net and overlaps(x0, x1, a, b, 0.0)
+                                                   for a, b, other in tracks[near]):
+                    return False
+        return True
 
     def start(group):
         return min(x0 for load in group for x0, _ in load.values())
@@ -440,12 +469,12 @@ def pack(groups):
     # signal wires take the tracks nearest the devices, so their stubs stay short
     for group in sorted(groups, key=lambda g: (quiet(g), start(g), sorted(g[0]))):
         index = 0
-        while not all(fits(index + k, load) for k, load in enumerate(group)):
+        while not all(fits(index + k, load) and apart(index + k, load) for k, load in enumerate(group)):
             index += 1
         for k, load in enumerate(group):
             while len(tracks) <= index + k:
                 tracks.append([])
-            tracks[index + k] += list(load.values())
+            tracks[index + k] += [(x0, x1, net) for net, (x0, x1) in load.items()]
             for net in load:
                 result[net] = index + k
     return result, len(tracks)
@@ -503,20 +532,33 @@ def build(out_path):
         sys.exit(f"units not placed: {missing}; placed twice: {repeated}")
 
     channels = net_channels(unit_table)
+    crossings = crossing_rows(channels)
     trunks, columns = band_trunks(channels)
-    band = 2 * (0.4 + columns * TRUNK_PITCH) + 0.6
 
-    parsed = []
-    half = 0.0
-    for kind, text in ROWS:
-        left, right = (part.split() for part in text.split("|"))
-        gap = CAP_GAP if kind == "c" else DEVICE_GAP
-        inner = band / 2 if kind == "c" else CENTRE_GAP / 2
-        parsed.append((kind, left, right, gap, inner))
-        for side in (left, right):
-            half = max(half, inner + sum(unit_width(unit_table[u]) + gap for u in side))
-    half = snap(half + RAIL + EDGE)
-    width = 2 * half
+    def rows_at(spread):
+        band = 2 * (0.4 + ((columns - 1) * spread + 1) * TRUNK_PITCH) + 0.6
+        parsed = []
+        half = 0.0
+        for kind, text in ROWS:
+            left, right = (part.split() for part in text.split("|"))
+            gap = CAP_GAP if kind == "c" else DEVICE_GAP
+            inner = band / 2 if kind == "c" else CENTRE_GAP / 2
+            parsed.append((kind, left, right, gap, inner))
+            for side in (left, right):
+                half = max(half, inner + sum(unit_width(unit_table[u]) + gap for u in side))
+        return parsed, half + RAIL + EDGE
+
+    # the width is fixed by the rails of abutted slices; spare width spreads the band's trunks apart
+    half = SLICE_WIDTH / 2
+    if rows_at(1)[1] > half:
+        sys.exit(f"rows need {2 * rows_at(1)[1]:.2f} um, more than the slice's {SLICE_WIDTH} um")
+    spread = 1
+    while columns > 1 and rows_at(spread + 1)[1] <= half:
+        spread += 1
+    parsed = rows_at(spread)[0]
+    trunks = {net: (column * spread, sides) for net, (column, sides) in trunks.items()}
+    band_columns = (columns - 1) * spread + 1
+    width = SLICE_WIDTH
     centre = half
 
     def trunk_xs(net):
@@ -547,10 +589,16 @@ def build(out_path):
         for name in right:
             rights.append((name, x))
             x += unit_width(unit_table[name]) + gap
+        # transistors line up at their terminal end, so every stub to the channel is short
+        def reach(name):
+            model, pins, w, l, ng = unit_table[name]
+            return 0.0 if model == "cmim" else w / ng
+        tallest = max(reach(name) for name in left + right)
         for (name, x0), flip in [(item, False) for item in lefts] + [(item, True) for item in rights]:
             unit = unit_table[name]
             draw = draw_cap if unit[0] == "cmim" else draw_mos
-            placed, height = draw(drawing, kit_cell(unit), unit, x0, base, flip)
+            placed, height = draw(drawing, kit_cell(unit), unit, x0, snap(base + tallest - reach(name)), flip)
+            height += tallest - reach(name)
             layer = METAL4 if unit[0] == "cmim" else METAL2
             terminals += [(px, py, net, layer) for px, py, net in placed]
             top = max(top, base + height)
@@ -566,7 +614,7 @@ def build(out_path):
                      "extent": extent})
 
     limit = int((half - RAIL - EDGE - 0.4) / TRUNK_PITCH)
-    trunks = local_trunks(channels, trunks, rows, centre, limit)
+    trunks = local_trunks(channels, trunks, rows, centre, limit, band_columns, spread)
 
     # tracks in the channel above each row
     for index, row in enumerate(rows):
@@ -585,7 +633,7 @@ def build(out_path):
                 xs.append(RAIL / 2)
             if net == "VDD":
                 xs.append(width - RAIL / 2)
-            if (index == BUS_ROW and net in BUS_NETS) or EDGE_NETS.get(net) == index:
+            if crossings.get(net) == index:
                 xs += [0.145, width - 0.145]
             intervals[net] = [min(xs) - 0.145, max(xs) + 0.145]
 
@@ -608,13 +656,15 @@ def build(out_path):
                     groups.append([{net: tuple(intervals[net]), other: tuple(intervals[other])}])
                 else:
                     # a pair that crosses the centre line takes two tracks between two empty ones,
-                    # so neither sees a neighbour the other does not
+                    # so neither sees a neighbour the other does not. The pair swaps tracks between
+                    # nmos and pmos rows to even out their stubs
                     below, above = f"empty.{net}.below", f"empty.{net}.above"
                     fence = (min(a0, 2 * centre - a1) - 0.3, max(a1, 2 * centre - a0) + 0.3)
                     intervals[below] = list(fence)
                     intervals[above] = list(fence)
-                    groups.append([{below: fence}, {net: tuple(intervals[net])},
-                                   {other: tuple(intervals[other])}, {above: fence}])
+                    near, far = (net, other) if row["kind"] == "n" else (other, net)
+                    groups.append([{below: fence}, {near: tuple(intervals[near])},
+                                   {far: tuple(intervals[far])}, {above: fence}])
             elif other in intervals:
                 continue
             else:
@@ -689,7 +739,7 @@ def build(out_path):
     for net in PORTS:
         if net in ("VDD", "VSS"):
             continue
-        index = BUS_ROW if net in BUS_NETS else EDGE_NETS.get(net, min(channels[net]))
+        index = crossings.get(net, min(channels[net]))
         ty = track_y[(net, index)]
         x0, x1 = rows[index]["intervals"][net]
         if net in BUS_NETS or net in EDGE_NETS:
