@@ -313,12 +313,42 @@ def draw_cap(drawing, source, unit, x0, y0, flip):
     return placed, island_y + 1.0
 
 
-def net_channels(unit_table):
+# a pmos row above an nmos row shares its channel, so a net of both rows takes one track
+def shared_rows():
+    return {index for index in range(1, len(ROWS)) if ROWS[index][0] == "p" and ROWS[index - 1][0] == "n"}
+
+
+def channel_of(index, merged):
+    return index - 1 if index in merged else index
+
+
+# a net split in a shared channel keeps a track of its own for the pmos row's stubs
+def track_key(net, index, merged, split):
+    return (net, index) if (index, net) in split else (net, channel_of(index, merged))
+
+
+def upper_name(net, index, split):
+    return net + "^" if (index, net) in split else net
+
+
+def base_name(net):
+    return net.rstrip("^")
+
+
+class Blocked(Exception):
+    pass
+
+
+class Resplit(Exception):
+    pass
+
+
+def net_channels(unit_table, merged, split):
     channels = {}
     for index, (kind, text) in enumerate(ROWS):
         for name in text.replace("|", " ").split():
             for net in unit_table[name][1]:
-                channels.setdefault(net, set()).add(index)
+                channels.setdefault(net, set()).add(track_key(net, index, merged, split)[1])
     for net, index in EDGE_NETS.items():
         channels.setdefault(net, set()).add(index)
     return channels
@@ -437,8 +467,9 @@ def local_trunks(channels, trunks, rows, centre, limit, band_columns, spread):
 
 
 # left-edge packing; a group takes consecutive tracks, one load of wires on each. Two switching
-# nets never take neighbouring tracks where they overlap, so a clock sees no other clock beside it
-def pack(groups):
+# nets never take neighbouring tracks where they overlap, so a clock sees no other clock beside it.
+# A net takes a higher track than every net listed under it
+def pack(groups, under, level):
     tracks = []
     result = {}
 
@@ -466,9 +497,29 @@ def pack(groups):
     def quiet(group):
         return any(net in ("VDD", "VSS") or net in BUS_NETS for load in group for net in load)
 
+    def members(group):
+        return {net for load in group for net in load}
+
+    def ordered(group):
+        where = {net: k for k, load in enumerate(group) for net in load}
+        return all(where[low] < k for net, k in where.items() for low in under.get(net, ()) if low in where)
+
     # signal wires take the tracks nearest the devices, so their stubs stay short
-    for group in sorted(groups, key=lambda g: (quiet(g), start(g), sorted(g[0]))):
-        index = 0
+    pending = sorted(groups, key=lambda g: (max(level(n) for n in members(g)), quiet(g), start(g), sorted(g[0])))
+    while pending:
+        ready = [g for g in pending if all(low in result or low in members(g)
+                                           for net in members(g) for low in under.get(net, ()))]
+        if not ready:
+            raise Blocked()
+        group = ready[0]
+        pending.remove(group)
+        if not ordered(group):
+            group = group[::-1]
+            if not ordered(group):
+                raise Blocked()
+        floor = max([result[low] + 1 - k for k, load in enumerate(group) for net in load
+                     for low in under.get(net, ()) if low in result], default=0)
+        index = max(floor, 0)
         while not all(fits(index + k, load) and apart(index + k, load) for k, load in enumerate(group)):
             index += 1
         for k, load in enumerate(group):
@@ -478,6 +529,65 @@ def pack(groups):
             for net in load:
                 result[net] = index + k
     return result, len(tracks)
+
+
+# an nmos stub rises to its track and a pmos stub drops to its own, so where two of them meet in x
+# the nmos net must take the lower track
+def stub_order(lower, upper, index, split):
+    under = {}
+    for xa, _, low, _ in lower:
+        for xb, _, high, _ in upper:
+            high = upper_name(high, index, split)
+            if low != high and abs(xa - xb) < 0.5:
+                under.setdefault(high, set()).add(low)
+    return under
+
+
+def find_cycle(under):
+    state = {}
+
+    def visit(net, path):
+        state[net] = 1
+        for low in under.get(net, ()):
+            if state.get(low) == 1:
+                return path[path.index(low):] if low in path else [low]
+            if low not in state:
+                found = visit(low, path + [low])
+                if found:
+                    return found
+        state[net] = 2
+        return None
+
+    for net in sorted(under):
+        if net not in state:
+            found = visit(net, [net])
+            if found:
+                return found
+    return None
+
+
+# where the order has a cycle, split a net of both rows (a rail first, then a mirrored pair)
+def choose_splits(rows, merged, partner):
+    split = set()
+    apart = set()
+    for index in sorted(merged):
+        lower, upper = rows[index - 1]["terminals"], rows[index]["terminals"]
+        both = {net for _, _, net, _ in lower} & {net for _, _, net, _ in upper}
+        for _ in range(4 * len(both) + 1):
+            cycle = find_cycle(stub_order(lower, upper, index, split))
+            if not cycle:
+                break
+            candidates = sorted({base_name(n) for n in cycle} & both - {net for i, net in split if i == index},
+                                key=lambda n: (n not in ("VDD", "VSS"), n))
+            if not candidates:
+                apart.add(index)
+                break
+            for net in (candidates[0], partner.get(candidates[0])):
+                if net in both:
+                    split.add((index, net))
+        else:
+            apart.add(index)
+    return frozenset((i, n) for i, n in split if i not in apart), apart
 
 
 def draw_taps(drawing, kind, x0, x1, y, width):
@@ -507,7 +617,7 @@ def label(drawing, layer, net, x0, y0, x1, y1):
     drawing.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=pin[1]))
 
 
-def build(out_path):
+def build(out_path, apart=frozenset(), split=frozenset()):
     folder = os.path.dirname(out_path) or "."
     os.makedirs(folder, exist_ok=True)
     unit_table = units(flat_devices())
@@ -531,7 +641,8 @@ def build(out_path):
     if missing or repeated:
         sys.exit(f"units not placed: {missing}; placed twice: {repeated}")
 
-    channels = net_channels(unit_table)
+    merged = shared_rows() - apart
+    channels = net_channels(unit_table, merged, split)
     crossings = crossing_rows(channels)
     trunks, columns = band_trunks(channels)
 
@@ -569,6 +680,8 @@ def build(out_path):
     partner = {}
     for left_net, right_net in MIRROR_NETS:
         partner[left_net], partner[right_net] = right_net, left_net
+        partner[left_net + "^"], partner[right_net + "^"] = right_net + "^", left_net + "^"
+    left_nets = {net for pair in MIRROR_NETS for net in (pair[0], pair[0] + "^")}
 
     # rows drawn at their own origin; devices sit above the tap strip
     rows = []
@@ -613,25 +726,45 @@ def build(out_path):
         rows.append({"kind": kind, "drawing": drawing, "terminals": terminals, "top": top,
                      "extent": extent})
 
+    wanted, blocked = choose_splits(rows, merged, partner)
+    if blocked:
+        raise Blocked(min(blocked))
+    if wanted != split:
+        raise Resplit(wanted)
+
     limit = int((half - RAIL - EDGE - 0.4) / TRUNK_PITCH)
     trunks = local_trunks(channels, trunks, rows, centre, limit, band_columns, spread)
 
-    # tracks in the channel above each row
+    # tracks in the channel above each row, or between an nmos row and the pmos row it shares with
     for index, row in enumerate(rows):
+        if index in merged:
+            row.update(intervals={}, slots={}, tracks=0)
+            continue
+        lower = row["terminals"]
+        upper = rows[index + 1]["terminals"] if index + 1 in merged else []
         spans = {}
-        for px, py, net, layer in row["terminals"]:
+        for px, py, net, layer in lower:
             spans.setdefault(net, []).append(px)
+        for px, py, net, layer in upper:
+            spans.setdefault(upper_name(net, index + 1, split), []).append(px)
+        under = stub_order(lower, upper, index + 1, split)
+        lower_nets = {net for _, _, net, _ in lower}
+        upper_nets = {upper_name(net, index + 1, split) for _, _, net, _ in upper}
+
+        def level(net):
+            return (net in upper_nets) + (net not in lower_nets and net in upper_nets)
+
         for net, members in channels.items():
             if index in members:
                 spans.setdefault(net, [])
         intervals = {}
         for net, xs in spans.items():
             xs = list(xs)
-            if net in trunks:
-                xs += trunk_xs(net)
-            if net == "VSS":
+            if base_name(net) in trunks:
+                xs += trunk_xs(base_name(net))
+            if base_name(net) == "VSS":
                 xs.append(RAIL / 2)
-            if net == "VDD":
+            if base_name(net) == "VDD":
                 xs.append(width - RAIL / 2)
             if crossings.get(net) == index:
                 xs += [0.145, width - 0.145]
@@ -640,13 +773,13 @@ def build(out_path):
         # mirror every interval: a pair takes the union of the two images, any other net is centred
         groups = []
         for net, (x0, x1) in list(intervals.items()):
-            if net in ("VDD", "VSS"):
+            if base_name(net) in ("VDD", "VSS"):
                 if x1 - x0 < 1.0:
                     intervals[net] = [(x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5]
                 groups.append([{net: tuple(intervals[net])}])
                 continue
             other = partner.get(net)
-            if other in intervals and net in dict(MIRROR_NETS):
+            if other in intervals and net in left_nets:
                 o0, o1 = intervals[other]
                 a0, a1 = min(x0, 2 * centre - o1), max(x1, 2 * centre - o0)
                 a1 = max(a1, a0 + 1.0)
@@ -671,7 +804,12 @@ def build(out_path):
                 reach = max(centre - x0, x1 - centre, 0.5)
                 intervals[net] = [centre - reach, centre + reach]
                 groups.append([{net: tuple(intervals[net])}])
-        slots, count = pack(groups)
+        try:
+            slots, count = pack(groups, under, level)
+        except Blocked:
+            if index + 1 not in merged:
+                raise
+            raise Blocked(index + 1)
         row["intervals"] = intervals
         row["slots"] = slots
         row["tracks"] = count
@@ -683,7 +821,10 @@ def build(out_path):
     track_y = {}
     for index, row in enumerate(rows):
         span = (row["tracks"] - 1) * TRACK_PITCH
-        if row["kind"] == "p":
+        if index in merged:
+            row["y"] = y - 0.05
+            y = row["y"] + row["top"] + 0.9 + 0.78 + 0.9
+        elif row["kind"] == "p":
             last = y + 0.45 + span
             for net, slot in row["slots"].items():
                 track_y[(net, index)] = snap(last - slot * TRACK_PITCH)
@@ -693,7 +834,8 @@ def build(out_path):
             row["y"] = y
             first = y + row["top"] + 0.55
             for net, slot in row["slots"].items():
-                track_y[(net, index)] = snap(first + slot * TRACK_PITCH)
+                key = (base_name(net), index + 1) if net.endswith("^") else (net, index)
+                track_y[key] = snap(first + slot * TRACK_PITCH)
             y = first + span + 0.6
     height = snap(y + 0.5)
 
@@ -710,18 +852,18 @@ def build(out_path):
                 draw_taps(final, kind, x0 - 0.3, width - 0.4, tap_y, width)
                 final.box(NWELL, x0 - 0.6, y0 - 0.35, width, tap_y + 0.78 + 0.3)
         for px, py, net, layer in row["terminals"]:
-            ty = track_y[(net, index)]
+            ty = track_y[track_key(net, index, merged, split)]
             low, high = sorted((y0 + py, ty))
             final.box(layer, px - WIRE / 2, low - 0.145, px + WIRE / 2, high + 0.145)
             final.via(VIA2 if layer == METAL2 else VIA3, px, ty)
         for net, (x0, x1) in row["intervals"].items():
             if net.startswith("empty."):
                 continue
-            ty = track_y[(net, index)]
+            ty = track_y[(base_name(net), index + 1) if net.endswith("^") else (net, index)]
             final.box(METAL3, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
-            if net == "VSS":
+            if base_name(net) == "VSS":
                 final.via(VIA3, RAIL / 2, ty)
-            if net == "VDD":
+            if base_name(net) == "VDD":
                 final.via(VIA3, width - RAIL / 2, ty)
 
     for net in trunks:
@@ -750,8 +892,22 @@ def build(out_path):
     library = gdstk.Library("pz_slice", unit=1e-6, precision=1e-9)
     library.add(top_cell)
     library.write_gds(out_path)
-    print(f"pz_slice {width:.2f} x {height:.2f} um, {len(unit_table)} units, {columns} trunk columns")
+    print(f"pz_slice {width:.2f} x {height:.2f} um, {len(unit_table)} units, {columns} trunk columns, "
+          f"{len(merged)} shared channels, {len(split)} split nets")
+
+
+def main(out_path):
+    apart, split = set(), frozenset()
+    for _ in range(2 * len(ROWS)):
+        try:
+            return build(out_path, frozenset(apart), split)
+        except Blocked as blocked:
+            # stubs that cannot be ordered on one channel: the pmos row keeps a channel of its own
+            apart.add(blocked.args[0])
+        except Resplit as resplit:
+            split = resplit.args[0]
+    sys.exit("no channel plan found")
 
 
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pz_slice.gds")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pz_slice.gds")
