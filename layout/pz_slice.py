@@ -400,16 +400,16 @@ def band_trunks(channels):
 
 
 # trunks that stay between capacitor rows run beside their own devices
-def local_trunks(channels, trunks, rows, centre, limit, band_columns, spread):
+def local_trunks(channels, trunks, rows, centre, limit, spare):
     spans = trunk_spans(channels)
     taken = {}
     for net, (column, sides) in trunks.items():
         for side in sides:
             taken.setdefault((column, side), []).append((*spans[net], net in BUS_NETS, net in SWITCHING))
-    for column in range(band_columns):
-        if column % spread:
-            for side in ("left", "right"):
-                taken.setdefault((column, side), []).append((0, len(ROWS), "gap", False))
+    band = [spans[net] for net in trunks]
+    for column in spare:
+        for side in ("left", "right"):
+            taken.setdefault((column, side), []).append((min(a for a, _ in band), max(b for _, b in band), "gap", False))
     for index, row in enumerate(rows):
         for px, py, net, layer in row["terminals"]:
             if layer != METAL4:
@@ -466,8 +466,8 @@ def local_trunks(channels, trunks, rows, centre, limit, band_columns, spread):
     return trunks
 
 
-# left-edge packing; a group takes consecutive tracks, one load of wires on each. Two switching
-# nets never take neighbouring tracks where they overlap, so a clock sees no other clock beside it.
+# left-edge packing; a group takes consecutive tracks, one load of wires on each. A switching net
+# has no neighbouring track where it runs, so a clock couples to no other net along its length.
 # A net takes a higher track than every net listed under it
 def pack(groups, under, level):
     tracks = []
@@ -483,12 +483,13 @@ def pack(groups, under, level):
 
     def apart(index, load):
         for net, (x0, x1) in load.items():
-            if net not in SWITCHING:
+            if net.startswith("empty."):
                 continue
             for near in (index - 1, index + 1):
-                if 0 <= near < len(tracks) and any(other in SWITCHING and other != net and overlaps(x0, x1, a, b, 0.0)
-                                                   for a, b, other in tracks[near]):
-                    return False
+                for a, b, other in tracks[near] if 0 <= near < len(tracks) else []:
+                    loud = base_name(net) in SWITCHING or base_name(other) in SWITCHING
+                    if loud and other != net and not other.startswith("empty.") and overlaps(x0, x1, a, b, 0.0):
+                        return False
         return True
 
     def start(group):
@@ -646,8 +647,8 @@ def build(out_path, apart=frozenset(), split=frozenset()):
     crossings = crossing_rows(channels)
     trunks, columns = band_trunks(channels)
 
-    def rows_at(spread):
-        band = 2 * (0.4 + ((columns - 1) * spread + 1) * TRUNK_PITCH) + 0.6
+    def rows_at(extent):
+        band = 2 * (0.4 + extent * TRUNK_PITCH) + 0.6
         parsed = []
         half = 0.0
         for kind, text in ROWS:
@@ -659,16 +660,26 @@ def build(out_path, apart=frozenset(), split=frozenset()):
                 half = max(half, inner + sum(unit_width(unit_table[u]) + gap for u in side))
         return parsed, half + RAIL + EDGE
 
-    # the width is fixed by the rails of abutted slices; spare width spreads the band's trunks apart
+    # the width is fixed by the rails of abutted slices; spare width spreads the band's trunks apart,
+    # twice as far beside a switching trunk
     half = SLICE_WIDTH / 2
-    if rows_at(1)[1] > half:
-        sys.exit(f"rows need {2 * rows_at(1)[1]:.2f} um, more than the slice's {SLICE_WIDTH} um")
-    spread = 1
-    while columns > 1 and rows_at(spread + 1)[1] <= half:
-        spread += 1
-    parsed = rows_at(spread)[0]
-    trunks = {net: (column * spread, sides) for net, (column, sides) in trunks.items()}
-    band_columns = (columns - 1) * spread + 1
+    if rows_at(columns)[1] > half:
+        sys.exit(f"rows need {2 * rows_at(columns)[1]:.2f} um, more than the slice's {SLICE_WIDTH} um")
+    extent = columns
+    while rows_at(extent + 1)[1] <= half:
+        extent += 1
+    parsed = rows_at(extent)[0]
+    loud = {column for net, (column, _) in trunks.items() if net in SWITCHING}
+    gaps = [1] * (columns - 1)
+    weights = [2 if column in loud or column + 1 in loud else 1 for column in range(columns - 1)]
+    for _ in range(extent - columns if gaps else 0):
+        widest = min(range(len(gaps)), key=lambda i: (gaps[i] / weights[i], i))
+        gaps[widest] += 1
+    positions = [0]
+    for gap in gaps:
+        positions.append(positions[-1] + gap)
+    trunks = {net: (positions[column], sides) for net, (column, sides) in trunks.items()}
+    spare = sorted(set(range(positions[-1] + 1)) - set(positions))
     width = SLICE_WIDTH
     centre = half
 
@@ -733,7 +744,7 @@ def build(out_path, apart=frozenset(), split=frozenset()):
         raise Resplit(wanted)
 
     limit = int((half - RAIL - EDGE - 0.4) / TRUNK_PITCH)
-    trunks = local_trunks(channels, trunks, rows, centre, limit, band_columns, spread)
+    trunks = local_trunks(channels, trunks, rows, centre, limit, spare)
 
     # tracks in the channel above each row, or between an nmos row and the pmos row it shares with
     for index, row in enumerate(rows):
