@@ -102,7 +102,7 @@ ROWS = [
     ("p", "s3p | s3n"),
     ("n", "lat.inp lat.tail.0 | lat.tail.1 lat.inn"),
     ("n", "lat.buf1n_on lat.latn_on | lat.latn_op lat.buf1n_op"),
-    ("p", "lat.buf1p_on lat.rst_on lat.latp_on lat.rst_xp | lat.rst_xn lat.latp_op lat.rst_op lat.buf1p_op"),
+    ("p", "lat.rst_xp lat.rst_on lat.buf1p_on lat.latp_on | lat.latp_op lat.buf1p_op lat.rst_op lat.rst_xn"),
     ("n", "lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op"),
     ("p", "lat.buf2p_on lat.srp_d1 lat.srp_d2 | lat.srp_db2 lat.srp_db1 lat.buf2p_op"),
 ]
@@ -773,10 +773,9 @@ def build(out_path, apart=frozenset(), split=frozenset()):
             xs = list(xs)
             if base_name(net) in trunks:
                 xs += trunk_xs(base_name(net))
-            if base_name(net) == "VSS":
-                xs.append(RAIL / 2)
-            if base_name(net) == "VDD":
-                xs.append(width - RAIL / 2)
+            # supply tracks run between both rails, so the two halves see the same supply wiring
+            if base_name(net) in ("VSS", "VDD"):
+                xs += [RAIL / 2, width - RAIL / 2]
             if crossings.get(net) == index:
                 xs += [0.145, width - 0.145]
             intervals[net] = [min(xs) - 0.145, max(xs) + 0.145]
