@@ -849,6 +849,7 @@ def build(out_path, apart=frozenset(), split=frozenset()):
             y = first + span + 0.6
     height = snap(y + 0.5)
 
+    landings = {}
     for index, row in enumerate(rows):
         y0 = row["y"]
         top_cell.add(gdstk.Reference(row["drawing"].cell, (0, y0)))
@@ -865,7 +866,7 @@ def build(out_path, apart=frozenset(), split=frozenset()):
             ty = track_y[track_key(net, index, merged, split)]
             low, high = sorted((y0 + py, ty))
             final.box(layer, px - WIRE / 2, low - 0.145, px + WIRE / 2, high + 0.145)
-            final.via(VIA2 if layer == METAL2 else VIA3, px, ty)
+            landings.setdefault((layer, ty, net), []).append(px)
         for net, (x0, x1) in row["intervals"].items():
             if net.startswith("empty."):
                 continue
@@ -875,6 +876,20 @@ def build(out_path, apart=frozenset(), split=frozenset()):
                 final.via(VIA3, RAIL / 2, ty)
             if base_name(net) == "VDD":
                 final.via(VIA3, width - RAIL / 2, ty)
+
+    # stubs from both rows of a shared channel can land side by side on one track: they get one
+    # via and a bridge between them
+    for (layer, ty, _), xs in landings.items():
+        xs = sorted(set(xs))
+        cluster = [xs[0]]
+        for x in xs[1:] + [None]:
+            if x is not None and x - cluster[-1] < 0.5:
+                cluster.append(x)
+                continue
+            if len(cluster) > 1:
+                final.box(layer, cluster[0] - WIRE / 2, ty - 0.145, cluster[-1] + WIRE / 2, ty + 0.145)
+            final.via(VIA2 if layer == METAL2 else VIA3, cluster[0], ty)
+            cluster = [x]
 
     for net in trunks:
         ys = [track_y[(net, index)] for index in channels[net]]
