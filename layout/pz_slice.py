@@ -131,6 +131,7 @@ VIA = 0.19
 WIRE = 0.2
 TRACK_PITCH = 0.56
 TRUNK_PITCH = 0.5
+TRUNK_START = 0.9
 DEVICE_GAP = 0.4
 CAP_GAP = 1.2
 CENTRE_GAP = 1.6
@@ -417,7 +418,7 @@ def local_trunks(channels, trunks, rows, centre, limit, spare):
             offset = abs(px - centre)
             side = "left" if px < centre else "right"
             for column in range(limit):
-                if abs(0.4 + column * TRUNK_PITCH - offset) < TRUNK_PITCH:
+                if abs(TRUNK_START + column * TRUNK_PITCH - offset) < TRUNK_PITCH:
                     taken.setdefault((column, side), []).append((index, index, None, False))
 
     # a bus trunk and a signal trunk are never neighbours where their spans overlap, nor are two
@@ -451,7 +452,7 @@ def local_trunks(channels, trunks, rows, centre, limit, spare):
             plan.append(((net,), span, ("left", "right")))
     plan.sort(key=lambda item: (item[1][0] - item[1][1], item[0]))
     for nets, span, sides in plan:
-        want = (reach(nets) - 0.4) / TRUNK_PITCH
+        want = (reach(nets) - TRUNK_START) / TRUNK_PITCH
         order = sorted(range(limit), key=lambda c: (abs(c - want), c))
         quiet = nets[0] in BUS_NETS
         switching = any(net in SWITCHING for net in nets)
@@ -648,7 +649,7 @@ def build(out_path, apart=frozenset(), split=frozenset()):
     trunks, columns = band_trunks(channels)
 
     def rows_at(extent):
-        band = 2 * (0.4 + extent * TRUNK_PITCH) + 0.6
+        band = 2 * (TRUNK_START + extent * TRUNK_PITCH) + 0.6
         parsed = []
         half = 0.0
         for kind, text in ROWS:
@@ -685,7 +686,7 @@ def build(out_path, apart=frozenset(), split=frozenset()):
 
     def trunk_xs(net):
         column, sides = trunks[net]
-        offset = 0.4 + column * TRUNK_PITCH
+        offset = TRUNK_START + column * TRUNK_PITCH
         return [snap(centre - offset if side == "left" else centre + offset) for side in sides]
 
     partner = {}
@@ -743,7 +744,7 @@ def build(out_path, apart=frozenset(), split=frozenset()):
     if wanted != split:
         raise Resplit(wanted)
 
-    limit = int((half - RAIL - EDGE - 0.4) / TRUNK_PITCH)
+    limit = int((half - RAIL - EDGE - TRUNK_START) / TRUNK_PITCH)
     trunks = local_trunks(channels, trunks, rows, centre, limit, spare)
 
     # tracks in the channel above each row, or between an nmos row and the pmos row it shares with
