@@ -79,7 +79,7 @@ INSTANCES = [
 
 # devices drawn as several parallel units, for common centroid and the mirror
 SPLIT = {"pre1.m1": 2, "pre1.m2": 2, "pre1.mt": 2, "pre2.m1": 2, "pre2.m2": 2, "pre2.mt": 2,
-         "lat.tail": 2, "lat.inp": 2, "lat.inn": 2}
+         "lat.tail": 2}
 
 # dummy capacitors at the array edges take this width and their neighbour's length
 DUMMY_WIDTH = 2.5
@@ -100,17 +100,17 @@ ROWS = [
     ("p", "pre2.mb2 pre2.mh2 | pre2.mh1 pre2.mb1"),
     ("c", "dummy:c3p c3p | c3n dummy:c3n"),
     ("p", "s3p | s3n"),
-    ("n", "lat.tail.0 lat.inp.0 lat.inn.0 | lat.inn.1 lat.inp.1 lat.tail.1"),
+    ("n", "lat.inp lat.tail.0 | lat.tail.1 lat.inn"),
     ("n", "lat.buf1n_on lat.latn_on | lat.latn_op lat.buf1n_op"),
-    ("p", "lat.buf1p_on lat.rst_on lat.latp_on lat.rst_xp | lat.rst_xn lat.latp_op lat.rst_op lat.buf1p_op"),
+    ("p", "lat.rst_xp lat.rst_on lat.buf1p_on lat.latp_on | lat.latp_op lat.buf1p_op lat.rst_op lat.rst_xn"),
     ("n", "lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op"),
     ("p", "lat.buf2p_on lat.srp_d1 lat.srp_d2 | lat.srp_db2 lat.srp_db1 lat.buf2p_op"),
 ]
 
-# the timing and bias bus crosses the slice above this row, away from C1 and C3
-BUS_ROW = 5
+# every bus net crosses the slice in the channel of the first row that uses it
 BUS_NETS = ["VBN", "VBP", "VCMI", "VCML", "RST", "S1B", "S2B", "S3B", "SIN", "SREF", "LCLK"]
 EDGE_NETS = {"INP": 0, "INN": 0}
+SWITCHING = {"LCLK", "RST", "SIN", "SREF", "S1B", "S2B", "S3B", "D", "db"}
 PORTS = "VDD VSS INP INN RP RN VBN VBP VCMI VCML S1B S2B S3B SIN SREF RST LCLK D".split()
 MIRROR_NETS = [("ap", "an"), ("p1p", "p1n"), ("p2p", "p2n"), ("o1p", "o1n"), ("o2p", "o2n"),
                ("lp", "ln"), ("INP", "INN"), ("RP", "RN"), ("pre1.blp", "pre1.bln"),
@@ -131,10 +131,12 @@ VIA = 0.19
 WIRE = 0.2
 TRACK_PITCH = 0.56
 TRUNK_PITCH = 0.5
+TRUNK_START = 0.9
 DEVICE_GAP = 0.4
 CAP_GAP = 1.2
 CENTRE_GAP = 1.6
 RAIL = 2.0
+SLICE_WIDTH = 54.0
 EDGE = 1.0
 
 
@@ -237,7 +239,9 @@ def mos_terminals(source, model, pins, h):
     drain, gate, source_net = pins
     # source and drain vias sit at the strips' gate end, so the stubs do not run along the device
     via_y = h - (0.105 if h >= 0.6 else 0.17)
-    terminals = [(x, via_y, source_net if i % 2 == 0 else drain, "sd") for i, x in enumerate(strips)]
+    # the strip beside the gate's via is a source, so the drain and gate stubs are never neighbours
+    last = len(strips) - 1
+    terminals = [(x, via_y, source_net if (last - i) % 2 == 0 else drain, "sd") for i, x in enumerate(strips)]
     gate_x = activ + 0.26
     terminals.append((gate_x, h + 0.355, gate, "gate"))
     return terminals, fingers, activ
@@ -310,17 +314,51 @@ def draw_cap(drawing, source, unit, x0, y0, flip):
     return placed, island_y + 1.0
 
 
-def net_channels(unit_table):
+# a pmos row above an nmos row shares its channel, so a net of both rows takes one track
+def shared_rows():
+    return {index for index in range(1, len(ROWS)) if ROWS[index][0] == "p" and ROWS[index - 1][0] == "n"}
+
+
+def channel_of(index, merged):
+    return index - 1 if index in merged else index
+
+
+# a net split in a shared channel keeps a track of its own for the pmos row's stubs
+def track_key(net, index, merged, split):
+    return (net, index) if (index, net) in split else (net, channel_of(index, merged))
+
+
+def upper_name(net, index, split):
+    return net + "^" if (index, net) in split else net
+
+
+def base_name(net):
+    return net.rstrip("^")
+
+
+class Blocked(Exception):
+    pass
+
+
+class Resplit(Exception):
+    pass
+
+
+def net_channels(unit_table, merged, split):
     channels = {}
     for index, (kind, text) in enumerate(ROWS):
         for name in text.replace("|", " ").split():
             for net in unit_table[name][1]:
-                channels.setdefault(net, set()).add(index)
-    for net in BUS_NETS:
-        channels.setdefault(net, set()).add(BUS_ROW)
+                channels.setdefault(net, set()).add(track_key(net, index, merged, split)[1])
     for net, index in EDGE_NETS.items():
         channels.setdefault(net, set()).add(index)
     return channels
+
+
+def crossing_rows(channels):
+    rows = {net: min(i for i in channels[net] if ROWS[i][0] != "c") for net in BUS_NETS}
+    rows.update(EDGE_NETS)
+    return rows
 
 
 def trunk_spans(channels):
@@ -363,12 +401,16 @@ def band_trunks(channels):
 
 
 # trunks that stay between capacitor rows run beside their own devices
-def local_trunks(channels, trunks, rows, centre, limit):
+def local_trunks(channels, trunks, rows, centre, limit, spare):
     spans = trunk_spans(channels)
     taken = {}
     for net, (column, sides) in trunks.items():
         for side in sides:
-            taken.setdefault((column, side), []).append((*spans[net], net in BUS_NETS))
+            taken.setdefault((column, side), []).append((*spans[net], net in BUS_NETS, net in SWITCHING))
+    band = [spans[net] for net in trunks]
+    for column in spare:
+        for side in ("left", "right"):
+            taken.setdefault((column, side), []).append((min(a for a, _ in band), max(b for _, b in band), "gap", False))
     for index, row in enumerate(rows):
         for px, py, net, layer in row["terminals"]:
             if layer != METAL4:
@@ -376,15 +418,18 @@ def local_trunks(channels, trunks, rows, centre, limit):
             offset = abs(px - centre)
             side = "left" if px < centre else "right"
             for column in range(limit):
-                if abs(0.4 + column * TRUNK_PITCH - offset) < TRUNK_PITCH:
-                    taken.setdefault((column, side), []).append((index, index, None))
+                if abs(TRUNK_START + column * TRUNK_PITCH - offset) < TRUNK_PITCH:
+                    taken.setdefault((column, side), []).append((index, index, None, False))
 
-    # a bus trunk and a signal trunk are never neighbours where their spans overlap
-    def free(column, sides, span, quiet):
+    # a bus trunk and a signal trunk are never neighbours where their spans overlap, nor are two
+    # switching trunks
+    def free(column, sides, span, quiet, switching):
         for side in sides:
             for near in (column - 1, column, column + 1):
-                for a, b, kind in taken.get((near, side), []):
-                    if span[1] >= a and b >= span[0] and (near == column or kind not in (None, quiet)):
+                for a, b, kind, other in taken.get((near, side), []):
+                    if span[1] < a or b < span[0]:
+                        continue
+                    if near == column or kind not in (None, quiet, "gap") or (switching and other):
                         return False
         return True
 
@@ -407,12 +452,13 @@ def local_trunks(channels, trunks, rows, centre, limit):
             plan.append(((net,), span, ("left", "right")))
     plan.sort(key=lambda item: (item[1][0] - item[1][1], item[0]))
     for nets, span, sides in plan:
-        want = (reach(nets) - 0.4) / TRUNK_PITCH
+        want = (reach(nets) - TRUNK_START) / TRUNK_PITCH
         order = sorted(range(limit), key=lambda c: (abs(c - want), c))
         quiet = nets[0] in BUS_NETS
-        column = next(c for c in order if free(c, sides, span, quiet))
+        switching = any(net in SWITCHING for net in nets)
+        column = next(c for c in order if free(c, sides, span, quiet, switching))
         for side in sides:
-            taken.setdefault((column, side), []).append((*span, quiet))
+            taken.setdefault((column, side), []).append((*span, quiet, switching))
         if len(nets) == 2:
             trunks[nets[0]] = (column, ("left",))
             trunks[nets[1]] = (column, ("right",))
@@ -421,15 +467,31 @@ def local_trunks(channels, trunks, rows, centre, limit):
     return trunks
 
 
-# left-edge packing; a group takes consecutive tracks, one load of wires on each
-def pack(groups):
+# left-edge packing; a group takes consecutive tracks, one load of wires on each. A switching net
+# has no neighbouring track where it runs, so a clock couples to no other net along its length.
+# A net takes a higher track than every net listed under it
+def pack(groups, under, level):
     tracks = []
     result = {}
+
+    def overlaps(x0, x1, a, b, margin):
+        return not (x1 + margin <= a or b + margin <= x0)
 
     def fits(index, load):
         if index >= len(tracks):
             return True
-        return all(x1 + 0.25 <= a or b + 0.25 <= x0 for x0, x1 in load.values() for a, b in tracks[index])
+        return not any(overlaps(x0, x1, a, b, 0.25) for x0, x1 in load.values() for a, b, _ in tracks[index])
+
+    def apart(index, load):
+        for net, (x0, x1) in load.items():
+            if net.startswith("empty."):
+                continue
+            for near in (index - 1, index + 1):
+                for a, b, other in tracks[near] if 0 <= near < len(tracks) else []:
+                    loud = base_name(net) in SWITCHING or base_name(other) in SWITCHING
+                    if loud and other != net and not other.startswith("empty.") and overlaps(x0, x1, a, b, 0.0):
+                        return False
+        return True
 
     def start(group):
         return min(x0 for load in group for x0, _ in load.values())
@@ -437,18 +499,97 @@ def pack(groups):
     def quiet(group):
         return any(net in ("VDD", "VSS") or net in BUS_NETS for load in group for net in load)
 
+    def members(group):
+        return {net for load in group for net in load}
+
+    def ordered(group):
+        where = {net: k for k, load in enumerate(group) for net in load}
+        return all(where[low] < k for net, k in where.items() for low in under.get(net, ()) if low in where)
+
     # signal wires take the tracks nearest the devices, so their stubs stay short
-    for group in sorted(groups, key=lambda g: (quiet(g), start(g), sorted(g[0]))):
-        index = 0
-        while not all(fits(index + k, load) for k, load in enumerate(group)):
+    pending = sorted(groups, key=lambda g: (max(level(n) for n in members(g)), quiet(g), start(g), sorted(g[0])))
+    while pending:
+        ready = [g for g in pending if all(low in result or low in members(g)
+                                           for net in members(g) for low in under.get(net, ()))]
+        if not ready:
+            raise Blocked()
+        group = ready[0]
+        pending.remove(group)
+        if not ordered(group):
+            group = group[::-1]
+            if not ordered(group):
+                raise Blocked()
+        floor = max([result[low] + 1 - k for k, load in enumerate(group) for net in load
+                     for low in under.get(net, ()) if low in result], default=0)
+        index = max(floor, 0)
+        while not all(fits(index + k, load) and apart(index + k, load) for k, load in enumerate(group)):
             index += 1
         for k, load in enumerate(group):
             while len(tracks) <= index + k:
                 tracks.append([])
-            tracks[index + k] += list(load.values())
+            tracks[index + k] += [(x0, x1, net) for net, (x0, x1) in load.items()]
             for net in load:
                 result[net] = index + k
     return result, len(tracks)
+
+
+# an nmos stub rises to its track and a pmos stub drops to its own, so where two of them meet in x
+# the nmos net must take the lower track
+def stub_order(lower, upper, index, split):
+    under = {}
+    for xa, _, low, _ in lower:
+        for xb, _, high, _ in upper:
+            high = upper_name(high, index, split)
+            if low != high and abs(xa - xb) < 0.5:
+                under.setdefault(high, set()).add(low)
+    return under
+
+
+def find_cycle(under):
+    state = {}
+
+    def visit(net, path):
+        state[net] = 1
+        for low in under.get(net, ()):
+            if state.get(low) == 1:
+                return path[path.index(low):] if low in path else [low]
+            if low not in state:
+                found = visit(low, path + [low])
+                if found:
+                    return found
+        state[net] = 2
+        return None
+
+    for net in sorted(under):
+        if net not in state:
+            found = visit(net, [net])
+            if found:
+                return found
+    return None
+
+
+# where the order has a cycle, split a net of both rows (a rail first, then a mirrored pair)
+def choose_splits(rows, merged, partner):
+    split = set()
+    apart = set()
+    for index in sorted(merged):
+        lower, upper = rows[index - 1]["terminals"], rows[index]["terminals"]
+        both = {net for _, _, net, _ in lower} & {net for _, _, net, _ in upper}
+        for _ in range(4 * len(both) + 1):
+            cycle = find_cycle(stub_order(lower, upper, index, split))
+            if not cycle:
+                break
+            candidates = sorted({base_name(n) for n in cycle} & both - {net for i, net in split if i == index},
+                                key=lambda n: (n not in ("VDD", "VSS"), n))
+            if not candidates:
+                apart.add(index)
+                break
+            for net in (candidates[0], partner.get(candidates[0])):
+                if net in both:
+                    split.add((index, net))
+        else:
+            apart.add(index)
+    return frozenset((i, n) for i, n in split if i not in apart), apart
 
 
 def draw_taps(drawing, kind, x0, x1, y, width):
@@ -478,7 +619,7 @@ def label(drawing, layer, net, x0, y0, x1, y1):
     drawing.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=pin[1]))
 
 
-def build(out_path):
+def build(out_path, apart=frozenset(), split=frozenset()):
     folder = os.path.dirname(out_path) or "."
     os.makedirs(folder, exist_ok=True)
     unit_table = units(flat_devices())
@@ -502,31 +643,57 @@ def build(out_path):
     if missing or repeated:
         sys.exit(f"units not placed: {missing}; placed twice: {repeated}")
 
-    channels = net_channels(unit_table)
+    merged = shared_rows() - apart
+    channels = net_channels(unit_table, merged, split)
+    crossings = crossing_rows(channels)
     trunks, columns = band_trunks(channels)
-    band = 2 * (0.4 + columns * TRUNK_PITCH) + 0.6
 
-    parsed = []
-    half = 0.0
-    for kind, text in ROWS:
-        left, right = (part.split() for part in text.split("|"))
-        gap = CAP_GAP if kind == "c" else DEVICE_GAP
-        inner = band / 2 if kind == "c" else CENTRE_GAP / 2
-        parsed.append((kind, left, right, gap, inner))
-        for side in (left, right):
-            half = max(half, inner + sum(unit_width(unit_table[u]) + gap for u in side))
-    half = snap(half + RAIL + EDGE)
-    width = 2 * half
+    def rows_at(extent):
+        band = 2 * (TRUNK_START + extent * TRUNK_PITCH) + 0.6
+        parsed = []
+        half = 0.0
+        for kind, text in ROWS:
+            left, right = (part.split() for part in text.split("|"))
+            gap = CAP_GAP if kind == "c" else DEVICE_GAP
+            inner = band / 2 if kind == "c" else CENTRE_GAP / 2
+            parsed.append((kind, left, right, gap, inner))
+            for side in (left, right):
+                half = max(half, inner + sum(unit_width(unit_table[u]) + gap for u in side))
+        return parsed, half + RAIL + EDGE
+
+    # the width is fixed by the rails of abutted slices; spare width spreads the band's trunks apart,
+    # twice as far beside a switching trunk
+    half = SLICE_WIDTH / 2
+    if rows_at(columns)[1] > half:
+        sys.exit(f"rows need {2 * rows_at(columns)[1]:.2f} um, more than the slice's {SLICE_WIDTH} um")
+    extent = columns
+    while rows_at(extent + 1)[1] <= half:
+        extent += 1
+    parsed = rows_at(extent)[0]
+    loud = {column for net, (column, _) in trunks.items() if net in SWITCHING}
+    gaps = [1] * (columns - 1)
+    weights = [2 if column in loud or column + 1 in loud else 1 for column in range(columns - 1)]
+    for _ in range(extent - columns if gaps else 0):
+        widest = min(range(len(gaps)), key=lambda i: (gaps[i] / weights[i], i))
+        gaps[widest] += 1
+    positions = [0]
+    for gap in gaps:
+        positions.append(positions[-1] + gap)
+    trunks = {net: (positions[column], sides) for net, (column, sides) in trunks.items()}
+    spare = sorted(set(range(positions[-1] + 1)) - set(positions))
+    width = SLICE_WIDTH
     centre = half
 
     def trunk_xs(net):
         column, sides = trunks[net]
-        offset = 0.4 + column * TRUNK_PITCH
+        offset = TRUNK_START + column * TRUNK_PITCH
         return [snap(centre - offset if side == "left" else centre + offset) for side in sides]
 
     partner = {}
     for left_net, right_net in MIRROR_NETS:
         partner[left_net], partner[right_net] = right_net, left_net
+        partner[left_net + "^"], partner[right_net + "^"] = right_net + "^", left_net + "^"
+    left_nets = {net for pair in MIRROR_NETS for net in (pair[0], pair[0] + "^")}
 
     # rows drawn at their own origin; devices sit above the tap strip
     rows = []
@@ -547,10 +714,16 @@ def build(out_path):
         for name in right:
             rights.append((name, x))
             x += unit_width(unit_table[name]) + gap
+        # transistors line up at their terminal end, so every stub to the channel is short
+        def reach(name):
+            model, pins, w, l, ng = unit_table[name]
+            return 0.0 if model == "cmim" else w / ng
+        tallest = max(reach(name) for name in left + right)
         for (name, x0), flip in [(item, False) for item in lefts] + [(item, True) for item in rights]:
             unit = unit_table[name]
             draw = draw_cap if unit[0] == "cmim" else draw_mos
-            placed, height = draw(drawing, kit_cell(unit), unit, x0, base, flip)
+            placed, height = draw(drawing, kit_cell(unit), unit, x0, snap(base + tallest - reach(name)), flip)
+            height += tallest - reach(name)
             layer = METAL4 if unit[0] == "cmim" else METAL2
             terminals += [(px, py, net, layer) for px, py, net in placed]
             top = max(top, base + height)
@@ -565,40 +738,59 @@ def build(out_path):
         rows.append({"kind": kind, "drawing": drawing, "terminals": terminals, "top": top,
                      "extent": extent})
 
-    limit = int((half - RAIL - EDGE - 0.4) / TRUNK_PITCH)
-    trunks = local_trunks(channels, trunks, rows, centre, limit)
+    wanted, blocked = choose_splits(rows, merged, partner)
+    if blocked:
+        raise Blocked(min(blocked))
+    if wanted != split:
+        raise Resplit(wanted)
 
-    # tracks in the channel above each row
+    limit = int((half - RAIL - EDGE - TRUNK_START) / TRUNK_PITCH)
+    trunks = local_trunks(channels, trunks, rows, centre, limit, spare)
+
+    # tracks in the channel above each row, or between an nmos row and the pmos row it shares with
     for index, row in enumerate(rows):
+        if index in merged:
+            row.update(intervals={}, slots={}, tracks=0)
+            continue
+        lower = row["terminals"]
+        upper = rows[index + 1]["terminals"] if index + 1 in merged else []
         spans = {}
-        for px, py, net, layer in row["terminals"]:
+        for px, py, net, layer in lower:
             spans.setdefault(net, []).append(px)
+        for px, py, net, layer in upper:
+            spans.setdefault(upper_name(net, index + 1, split), []).append(px)
+        under = stub_order(lower, upper, index + 1, split)
+        lower_nets = {net for _, _, net, _ in lower}
+        upper_nets = {upper_name(net, index + 1, split) for _, _, net, _ in upper}
+
+        def level(net):
+            return (net in upper_nets) + (net not in lower_nets and net in upper_nets)
+
         for net, members in channels.items():
             if index in members:
                 spans.setdefault(net, [])
         intervals = {}
         for net, xs in spans.items():
             xs = list(xs)
-            if net in trunks:
-                xs += trunk_xs(net)
-            if net == "VSS":
-                xs.append(RAIL / 2)
-            if net == "VDD":
-                xs.append(width - RAIL / 2)
-            if (index == BUS_ROW and net in BUS_NETS) or EDGE_NETS.get(net) == index:
+            if base_name(net) in trunks:
+                xs += trunk_xs(base_name(net))
+            # supply tracks run between both rails, so the two halves see the same supply wiring
+            if base_name(net) in ("VSS", "VDD"):
+                xs += [RAIL / 2, width - RAIL / 2]
+            if crossings.get(net) == index:
                 xs += [0.145, width - 0.145]
             intervals[net] = [min(xs) - 0.145, max(xs) + 0.145]
 
         # mirror every interval: a pair takes the union of the two images, any other net is centred
         groups = []
         for net, (x0, x1) in list(intervals.items()):
-            if net in ("VDD", "VSS"):
+            if base_name(net) in ("VDD", "VSS"):
                 if x1 - x0 < 1.0:
                     intervals[net] = [(x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5]
                 groups.append([{net: tuple(intervals[net])}])
                 continue
             other = partner.get(net)
-            if other in intervals and net in dict(MIRROR_NETS):
+            if other in intervals and net in left_nets:
                 o0, o1 = intervals[other]
                 a0, a1 = min(x0, 2 * centre - o1), max(x1, 2 * centre - o0)
                 a1 = max(a1, a0 + 1.0)
@@ -608,20 +800,27 @@ def build(out_path):
                     groups.append([{net: tuple(intervals[net]), other: tuple(intervals[other])}])
                 else:
                     # a pair that crosses the centre line takes two tracks between two empty ones,
-                    # so neither sees a neighbour the other does not
+                    # so neither sees a neighbour the other does not. The pair swaps tracks between
+                    # nmos and pmos rows to even out their stubs
                     below, above = f"empty.{net}.below", f"empty.{net}.above"
                     fence = (min(a0, 2 * centre - a1) - 0.3, max(a1, 2 * centre - a0) + 0.3)
                     intervals[below] = list(fence)
                     intervals[above] = list(fence)
-                    groups.append([{below: fence}, {net: tuple(intervals[net])},
-                                   {other: tuple(intervals[other])}, {above: fence}])
+                    near, far = (net, other) if row["kind"] == "n" else (other, net)
+                    groups.append([{below: fence}, {near: tuple(intervals[near])},
+                                   {far: tuple(intervals[far])}, {above: fence}])
             elif other in intervals:
                 continue
             else:
                 reach = max(centre - x0, x1 - centre, 0.5)
                 intervals[net] = [centre - reach, centre + reach]
                 groups.append([{net: tuple(intervals[net])}])
-        slots, count = pack(groups)
+        try:
+            slots, count = pack(groups, under, level)
+        except Blocked:
+            if index + 1 not in merged:
+                raise
+            raise Blocked(index + 1)
         row["intervals"] = intervals
         row["slots"] = slots
         row["tracks"] = count
@@ -633,7 +832,10 @@ def build(out_path):
     track_y = {}
     for index, row in enumerate(rows):
         span = (row["tracks"] - 1) * TRACK_PITCH
-        if row["kind"] == "p":
+        if index in merged:
+            row["y"] = y - 0.05
+            y = row["y"] + row["top"] + 0.9 + 0.78 + 0.9
+        elif row["kind"] == "p":
             last = y + 0.45 + span
             for net, slot in row["slots"].items():
                 track_y[(net, index)] = snap(last - slot * TRACK_PITCH)
@@ -643,10 +845,12 @@ def build(out_path):
             row["y"] = y
             first = y + row["top"] + 0.55
             for net, slot in row["slots"].items():
-                track_y[(net, index)] = snap(first + slot * TRACK_PITCH)
+                key = (base_name(net), index + 1) if net.endswith("^") else (net, index)
+                track_y[key] = snap(first + slot * TRACK_PITCH)
             y = first + span + 0.6
     height = snap(y + 0.5)
 
+    landings = {}
     for index, row in enumerate(rows):
         y0 = row["y"]
         top_cell.add(gdstk.Reference(row["drawing"].cell, (0, y0)))
@@ -660,19 +864,33 @@ def build(out_path):
                 draw_taps(final, kind, x0 - 0.3, width - 0.4, tap_y, width)
                 final.box(NWELL, x0 - 0.6, y0 - 0.35, width, tap_y + 0.78 + 0.3)
         for px, py, net, layer in row["terminals"]:
-            ty = track_y[(net, index)]
+            ty = track_y[track_key(net, index, merged, split)]
             low, high = sorted((y0 + py, ty))
             final.box(layer, px - WIRE / 2, low - 0.145, px + WIRE / 2, high + 0.145)
-            final.via(VIA2 if layer == METAL2 else VIA3, px, ty)
+            landings.setdefault((layer, ty, net), []).append(px)
         for net, (x0, x1) in row["intervals"].items():
             if net.startswith("empty."):
                 continue
-            ty = track_y[(net, index)]
+            ty = track_y[(base_name(net), index + 1) if net.endswith("^") else (net, index)]
             final.box(METAL3, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
-            if net == "VSS":
+            if base_name(net) == "VSS":
                 final.via(VIA3, RAIL / 2, ty)
-            if net == "VDD":
+            if base_name(net) == "VDD":
                 final.via(VIA3, width - RAIL / 2, ty)
+
+    # stubs from both rows of a shared channel can land side by side on one track: they get one
+    # via and a bridge between them
+    for (layer, ty, _), xs in landings.items():
+        xs = sorted(set(xs))
+        cluster = [xs[0]]
+        for x in xs[1:] + [None]:
+            if x is not None and x - cluster[-1] < 0.5:
+                cluster.append(x)
+                continue
+            if len(cluster) > 1:
+                final.box(layer, cluster[0] - WIRE / 2, ty - 0.145, cluster[-1] + WIRE / 2, ty + 0.145)
+            final.via(VIA2 if layer == METAL2 else VIA3, cluster[0], ty)
+            cluster = [x]
 
     for net in trunks:
         ys = [track_y[(net, index)] for index in channels[net]]
@@ -689,7 +907,7 @@ def build(out_path):
     for net in PORTS:
         if net in ("VDD", "VSS"):
             continue
-        index = BUS_ROW if net in BUS_NETS else EDGE_NETS.get(net, min(channels[net]))
+        index = crossings.get(net, min(channels[net]))
         ty = track_y[(net, index)]
         x0, x1 = rows[index]["intervals"][net]
         if net in BUS_NETS or net in EDGE_NETS:
@@ -700,8 +918,22 @@ def build(out_path):
     library = gdstk.Library("pz_slice", unit=1e-6, precision=1e-9)
     library.add(top_cell)
     library.write_gds(out_path)
-    print(f"pz_slice {width:.2f} x {height:.2f} um, {len(unit_table)} units, {columns} trunk columns")
+    print(f"pz_slice {width:.2f} x {height:.2f} um, {len(unit_table)} units, {columns} trunk columns, "
+          f"{len(merged)} shared channels, {len(split)} split nets")
+
+
+def main(out_path):
+    apart, split = set(), frozenset()
+    for _ in range(2 * len(ROWS)):
+        try:
+            return build(out_path, frozenset(apart), split)
+        except Blocked as blocked:
+            # stubs that cannot be ordered on one channel: the pmos row keeps a channel of its own
+            apart.add(blocked.args[0])
+        except Resplit as resplit:
+            split = resplit.args[0]
+    sys.exit("no channel plan found")
 
 
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pz_slice.gds")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pz_slice.gds")
