@@ -48,16 +48,22 @@ xhold vdd 0 hinp hinn rp rn vbn vbp vcmi vcml hs1b hs2b hs3b hsin hsref hrst hlc
 ec3p c3p 0 xhold.o2p xhold.lp 1
 ec3n c3n 0 xhold.o2n xhold.ln 1
 
-* a latch alone at the start of its integration: lclk high, pair drains and outputs held near the supply by
-* noiseless resistors, so the input pair and tail alone make its input-referred noise, as while it integrates
+* a third slice's latch at the start of its integration: lclk high, s3 open and its inputs driven, pair drains and outputs
+* held near the supply by noiseless resistors, so the input pair and tail alone make its input-referred noise
 vldiff ldiff 0 dc 0 ac 1
-blp llp 0 v = v(vcml) + v(ldiff)/2
-bln lln 0 v = v(vcml) - v(ldiff)/2
-xlat vdd 0 llp lln vdd ld ldb pz_latch
-rlxp xlat.xp vdd 1k noisy=0
-rlxn xlat.xn vdd 1k noisy=0
-rlop xlat.op vdd 1k noisy=0
-rlon xlat.on vdd 1k noisy=0
+blp xlone.lp 0 v = v(vcml) + v(ldiff)/2
+bln xlone.ln 0 v = v(vcml) - v(ldiff)/2
+xlone vdd 0 hinp hinn rp rn vbn vbp vcmi vcml hs3b hs3b vdd hs3b vdd hrst vdd ld pz_slice
+rlxp xlone.xlatch.xp vdd 250 noisy=0
+rlxn xlone.xlatch.xn vdd 250 noisy=0
+rlop xlone.xlatch.op vdd 250 noisy=0
+rlon xlone.xlatch.on vdd 250 noisy=0
+
+* copies of the slice's c1, c2 and c3 for their values at the corner, since the extracted slice's devices are
+* renumbered; tests/test_noise_deck.py keeps their sizes equal to the cell's
+xcopy1 vdd 0 cap_cmim w=10u l=10u
+xcopy2 vdd 0 cap_cmim w=6.32u l=6.32u
+xcopy3 vdd 0 cap_cmim w=7.3u l=7.3u
 
 * floating coupling nodes held at their transient levels, by noiseless resistors that are open in the transient
 * 10 mohm keeps the latch's gate leakage under 1 mV of error and the hold's pole under 0.3 mhz, below the band
@@ -83,7 +89,7 @@ vhp2p hhp2p 0 {hp2p}
 vhp2n hhp2n 0 {hp2n}
 
 * bistable stages started low
-.nodeset v(d)=0 v(xslice.db)={vdd} v(hd)=0 v(xhold.db)={vdd} v(ld)=0 v(ldb)={vdd}
+.nodeset v(d)=0 v(xslice.db)={vdd} v(hd)=0 v(xhold.db)={vdd} v(ld)=0 v(xlone.db)={vdd}
 
 .control
 set num_threads=1
@@ -151,15 +157,15 @@ foreach node p1p p1n p2p p2n
     set held = 0
   end
 end
-let latch_mv = 1e3 * (v(xlat.xp) - v(xlat.xn))
-let headroom = v(vdd) - v(xlat.xp)
+let latch_mv = 1e3 * (v(xlone.xlatch.xp) - v(xlone.xlatch.xn))
+let headroom = v(vdd) - v(xlone.xlatch.xp)
 echo "latch drains $&latch_mv mV apart, $&headroom V below the supply"
 if abs(latch_mv) gt 1 or headroom gt 0.3
   set held = 0
 end
-let c1 = @c.xslice.xc1p.c1[capacitance]
-let c2 = @c.xslice.xc2p.c1[capacitance]
-let c3 = @c.xslice.xc3p.c1[capacitance]
+let c1 = @c.xcopy1.c1[capacitance]
+let c2 = @c.xcopy2.c1[capacitance]
+let c3 = @c.xcopy3.c1[capacitance]
 set c1 = $&c1
 set c2 = $&c2
 set c3 = $&c3
@@ -189,7 +195,7 @@ else
   wrdata hold_noise.dat onoise_spectrum
   destroy all
 
-  noise v(xlat.xp, xlat.xn) vldiff dec 20 1e6 10e9
+  noise v(xlone.xlatch.xp, xlone.xlatch.xn) vldiff dec 20 1e6 10e9
   setplot noise1
   wrdata latch_noise.dat inoise_spectrum
 end

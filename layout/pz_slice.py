@@ -79,7 +79,7 @@ INSTANCES = [
 
 # devices drawn as several parallel units, for common centroid and the mirror
 SPLIT = {"pre1.m1": 2, "pre1.m2": 2, "pre1.mt": 2, "pre2.m1": 2, "pre2.m2": 2, "pre2.mt": 2,
-         "lat.tail": 2}
+         "lat.tail": 2, "lat.inp": 2, "lat.inn": 2}
 
 # dummy capacitors at the array edges take this width and their neighbour's length
 DUMMY_WIDTH = 2.5
@@ -100,7 +100,7 @@ ROWS = [
     ("p", "pre2.mb2 pre2.mh2 | pre2.mh1 pre2.mb1"),
     ("c", "dummy:c3p c3p | c3n dummy:c3n"),
     ("p", "s3p | s3n"),
-    ("n", "lat.inp lat.tail.0 | lat.tail.1 lat.inn"),
+    ("n", "lat.tail.0 lat.inp.0 lat.inn.0 | lat.inn.1 lat.inp.1 lat.tail.1"),
     ("n", "lat.buf1n_on lat.latn_on | lat.latn_op lat.buf1n_op"),
     ("p", "lat.rst_xp lat.rst_on lat.buf1p_on lat.latp_on | lat.latp_op lat.buf1p_op lat.rst_op lat.rst_xn"),
     ("n", "lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op"),
