@@ -22,4 +22,13 @@ cwsref SREF VSS 60f
 cwrst RST VSS 60f
 cwlclk LCLK VSS 60f
 
+* wiring of the other fourteen slices, fourteen times the drawn slice's extracted wiring on each net (build/extracted/pz_slice.spice, Magic, C only)
+cxs1b S1B VSS 350f ; 14 x 25 fF
+cxs2b S2B VSS 448f ; 14 x 32 fF
+cxs3b S3B VSS 742f ; 14 x 53 fF
+cxsin SIN VSS 574f ; 14 x 41 fF
+cxsref SREF VSS 658f ; 14 x 47 fF
+cxrst RST VSS 854f ; 14 x 61 fF
+cxlclk LCLK VSS 854f ; 14 x 61 fF
+
 .ends fourteen_slices
