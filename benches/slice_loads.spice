@@ -30,4 +30,8 @@ xb12 vss vbp vdd vdd sg13_lv_pmos w=25.6u l=0.5u ng=16 as=5.344p ad=4.864p ps=35
 xb13 vss vbp vdd vdd sg13_lv_pmos w=25.6u l=0.5u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u
 xb14 vss vbp vdd vdd sg13_lv_pmos w=25.6u l=0.5u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u
 xb15 vss vbp vdd vdd sg13_lv_pmos w=25.6u l=0.5u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u
+
+* bias wiring of fifteen drawn slices, fifteen times the extracted slice's (build/extracted/pz_slice.spice, Magic, C only)
+cwvbn vbn vss 660f ; 15 x 44 fF
+cwvbp vbp vss 497f ; 15 x 33.1 fF
 .ends slice_loads
