@@ -2,8 +2,8 @@
 
 * gates of the other fourteen slices on each timing net, one device of their summed width
 xs1 VCMI S1B VCMI VDD sg13_lv_pmos w=336u l=0.13u ng=84 as=65.04p ad=63.84p ps=376.5u pd=367.9u ; s1 pairs
-xs2 VCMI S2B VCMI VDD sg13_lv_pmos w=56u l=0.13u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u ; s2 pairs
-xs3 VCML S3B VCML VDD sg13_lv_pmos w=84u l=0.13u ng=28 as=16.86p ad=15.96p ps=101.2u pd=94.64u ; s3 pairs
+xs2 VCMI S2B VCMI VDD sg13_lv_pmos w=112u l=0.13u ng=28 as=22.48p ad=21.28p ps=131.2u pd=122.6u ; s2 pairs
+xs3 VCML S3B VCML VDD sg13_lv_pmos w=168u l=0.13u ng=28 as=33.72p ad=31.92p ps=191.2u pd=178.6u ; s3 pairs
 xsin vcm SIN vcm VSS sg13_lv_nmos w=224u l=0.13u ng=56 as=43.76p ad=42.56p ps=253.9u pd=245.3u ; sin pairs, channel at the input common mode
 xsref vcm SREF vcm VSS sg13_lv_nmos w=112u l=0.13u ng=28 as=22.48p ad=21.28p ps=131.2u pd=122.6u ; sref pairs, channel at the tap common mode
 xrst vout RST vout VSS sg13_lv_nmos w=224u l=0.25u ng=56 as=43.76p ad=42.56p ps=253.9u pd=245.3u ; reset fingers of both preamps, channel at the output level

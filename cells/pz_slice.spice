@@ -23,8 +23,8 @@ xc2p p2p o1p cap_cmim w=6.32u l=6.32u
 xc2n p2n o1n cap_cmim w=6.32u l=6.32u
 
 * s2, its charge is stored on c3
-xs2p p2p S2B VCMI VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clears c2 within the phase
-xs2n p2n S2B VCMI VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to xs2p
+xs2p p2p S2B VCMI VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; settles c2 within the autozero window at slow_cold
+xs2n p2n S2B VCMI VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matched to xs2p
 
 xpre2 VDD VSS p2p p2n o2p o2n VBN VBP RST pz_preamp
 
@@ -33,8 +33,8 @@ xc3p lp o2p cap_cmim w=7.3u l=7.3u
 xc3n ln o2n cap_cmim w=7.3u l=7.3u
 
 * s3, last to open and not stored
-xs3p lp S3B VCML VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; clears c3 within the phase
-xs3n ln S3B VCML VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; matched to xs3p
+xs3p lp S3B VCML VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; settles c3 within the autozero window at slow_cold
+xs3n ln S3B VCML VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; matched to xs3p
 
 xlatch VDD VSS lp ln LCLK D db pz_latch
 

@@ -16,12 +16,12 @@ SLICE = [
     ("s1n", "pmos", "p1n S1B VCMI", 12, 0.13, 4),
     ("c2p", "cmim", "p2p o1p", 6.32, 6.32, 1),
     ("c2n", "cmim", "p2n o1n", 6.32, 6.32, 1),
-    ("s2p", "pmos", "p2p S2B VCMI", 2, 0.13, 1),
-    ("s2n", "pmos", "p2n S2B VCMI", 2, 0.13, 1),
+    ("s2p", "pmos", "p2p S2B VCMI", 4, 0.13, 1),
+    ("s2n", "pmos", "p2n S2B VCMI", 4, 0.13, 1),
     ("c3p", "cmim", "lp o2p", 7.3, 7.3, 1),
     ("c3n", "cmim", "ln o2n", 7.3, 7.3, 1),
-    ("s3p", "pmos", "lp S3B VCML", 3, 0.13, 1),
-    ("s3n", "pmos", "ln S3B VCML", 3, 0.13, 1),
+    ("s3p", "pmos", "lp S3B VCML", 6, 0.13, 1),
+    ("s3n", "pmos", "ln S3B VCML", 6, 0.13, 1),
 ]
 
 PREAMP = [
