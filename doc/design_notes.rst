@@ -95,9 +95,37 @@ Three attempts on copies of the tree, each the decision bench run once a corner 
    * - the same latch with C2 of 100 fF and C3 of 150 fF
      - gain 4.3 at slow_hot, but memory of 9.7 to 13.3 mV and wrong decisions at slow_cold, typical and fast_cold
 
-The second layout pass brought the total wiring from 703 fF to 589 fF, the coupling-capacitor nodes to 11 to 19 fF, and left the latch's buffer and SR nets at 5 to 8 fF. The extracted slice still decides wrongly at slow_hot, mainly through the buffer nets that fall through the 0.3 um NMOS of the first buffer.
+The second layout pass brought the total wiring from 703 fF to 589 fF, the coupling-capacitor nodes to 11 to 19 fF, and left the latch's buffer and SR nets at 5 to 8 fF. The extracted slice still decided wrongly at slow_hot, mainly through the buffer nets that fall through the 0.3 um NMOS of the first buffer.
 
-Status. Not fixed. The schematic keeps its estimated wire loads as the budget that the layout must meet, and signoff/pinzel.toml has no layout key, so every slice row is still judged on the schematic. signoff/pending lists the extracted slice's timing and the layout items.
+The fourth attempt treated the layout, the latch and the generator together, and the decision bench was run on the extracted slice itself (``signoff sim signoff/pinzel.toml decision`` with the layout key in place). Waveforms of the failing cycles at slow_hot showed the latch outputs falling together to about 0.55 V and regenerating with a time constant of about 0.12 ns, so the split came 0.7 ns after LCLK. With fourteen times the slice's extracted wiring on the timing nets, the old generator's edges slowed to 0.9 ns and every case failed.
+
+Fix.
+
+- Layout. Each timing net now crosses the slice beside the first row that uses it, a switching net has no neighbouring track along its length, and devices in a row are aligned at their terminal ends. The total wiring fell from 589 fF to 386 fF, LCLK from 61 fF to 15.5 fF, the worst coupling between two timing nets from 24 fF to 2.5 fF, and the latch nets to 4 to 8 fF.
+- Latch. The tail is 6 um, the cross-coupled NMOS 6 um / 0.2 um and the PMOS 3 um / 0.13 um, and the buffers and the SR stage are twice as wide.
+- Generator. The output drivers and predrivers of pz_phases are 2 to 8 times wider, sized for fifteen slices with the first layout's wiring, so every crossing stays within 30 ps of the old generator into the old load. The single-slice benches load it with fourteen times the extracted wiring of each timing net.
+- S2 and S3 are twice as wide. With the drawn wiring the residual offset at slow_cold was 3.2 mV sigma over six samples, and the coupling capacitors did not settle within the autozero window. With the wider switches the same six samples gave 1.65 mV, and the decision bench's memory at slow_cold fell from 5.2 mV to 2.2 mV.
+
+Status. Fixed for the rows. The decision bench on the extracted slice gives 1.07, 1.69, 1.70 and 0.78 ns with every case right, at typical, slow_hot, slow_cold and fast_cold. The gain at LCLK (3.0 at fast_cold, 4.2 at slow_hot) and the memory at slow_cold (2.2 mV) stay short of the plan's margins and are listed in signoff/pending.
+
+Systematic offset of the drawn slice
+------------------------------------
+
+On the extracted slice the 24 offset samples of every corner share a mean of 1.8 to 5.2 mV, which the schematic does not show. The extraction has unequal couplings on the two halves of a differential pair, for example 2.24 fF against 1.54 fF from the preamp tails to o1p and o1n, and 0.45 fF against 0.72 fF from the latch's pair drains to lp. Every slice is drawn alike, so the shift moves all fifteen thresholds together. It does not enter DNL or the endpoint INL, but it narrows the quarter-LSB margin of the overrange bench. Not fixed. The mirrored rows would need the split devices placed so that each output sees the same neighbours.
+
+Noise bench on the extracted slice
+----------------------------------
+
+With the layout key in place the noise bench stopped with "unknown subckt pz_latch", and then with "no such device" for the capacitor values. The latch term used a lone pz_latch, which no longer exists once the slice is a flat extracted netlist, and the kT/C terms read C1 to C3 by their schematic device names, which extraction renumbers.
+
+Fix. The latch term comes from the latch of a third slice, with S3 open, its inputs driven and its pair drains and outputs held near the supply through 250 ohm (the 6 um tail drew 0.38 V across the former 1 kohm). The capacitor values come from copies of C1, C2 and C3 of the same size placed across the supply, and tests/test_noise_deck.py keeps their sizes equal to the cell's. A first version left the copies' top plates floating, and the transient operating point failed.
+
+Converter benches past their time-outs
+--------------------------------------
+
+With fifteen extracted slices the ramp at typical had not finished after 60 minutes (``signoff sim signoff/pinzel.toml ramp --corner typical`` on 2026-12-23, beside other runs), and the overrange bench at typical passed its 20 minutes in the whole run. On the first 48 ns of the ramp deck, run alone, KLU with a 100 ps print step took 4.5 minutes against 6.1 minutes for the default solver at 20 ps, with the decisions at the read instants within 0.03 mV of each other. With reltol at 1e-3 the same section took 2.3 minutes, but that tolerance is not used because the threshold levels are read to 3 mV.
+
+Fix. The ramp, sine and overrange decks use KLU and a 100 ps print step, and their time-outs are 120, 60 and 40 minutes. The run time is listed in signoff/pending against the 45-minute aim.
 
 Offset search voided by slow decisions near the threshold
 ---------------------------------------------------------

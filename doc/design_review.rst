@@ -117,6 +117,31 @@ The first whole converter was read as a review would read it, and then the revis
      - shared phase generator (about 1,000 devices in the converter); bench times printed
      - whole run: 3095 s for all of ``.ci/run`` on 8 cores, over the 45-minute aim. The longest runs were a ramp (2655 s, about 1,000 devices, its time spent in device evaluation), the sine (1252 s) and the overrange bench (602 s); 96 offset samples took 2781 s in all. Open
 
+Drawn slice
+-----------
+
+With the drawn slice in the converter, every slice row is judged on its extraction (Magic, C only). The layout, the latch, the phase generator's drivers and the S2 and S3 switches were changed for it, as doc/design_notes.rst records. Unless a row says otherwise, the figures are from ``signoff run signoff/pinzel.toml`` on commit 179d58b on 2026-12-23, at typical, slow_hot, slow_cold and fast_cold in that order, with 24 offset samples a corner. The converter benches of that run passed their time-outs, so their figures are from ``signoff sim`` runs of the same cells with the decks of commit RAMP_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Test or run, and result on the extracted slice
+   * - 11, 21, 22: memory
+     - decision bench: every case right, 1.07, 1.69, 1.70 and 0.78 ns; memory 1.12, 0.21, 2.23 and 0.81 mV (2 mV missed at slow_cold). Overrange bench: 3, 2, 3 and 3 wrong conversions. Open
+   * - 12: ladder kick
+     - overrange bench: 0.054, 0.019, 0.044 and 0.072 LSB at LCLK, under 0.1 LSB
+   * - 13, 23: gain at LCLK and latch offset
+     - gain 4.46, 4.20, 6.64 and 3.02 (5 missed at three corners). Residual offset 1.15, 1.65, 2.11 and 1.52 mV (2.0 mV margin missed at slow_cold), with means of 3.2, 3.3, 1.8 and 5.2 mV from the layout. The resized latch's own offset was not measured. Open
+   * - 14: noise
+     - noise bench, with the latch term from a third slice: 0.57, 0.69, 0.49 and 0.58 mV
+   * - 15: start-up
+     - startup bench 0.50, 0.63, 0.65 and 0.37 us; loop bench -6.3, -6.2, -6.3 and -6.3 dB
+   * - 17: phases
+     - the S3 fault (gate from PH2) fails decision_time at every corner of the whole run, as it must
+   * - 20: CI time
+     - CI_TIME_ROW
+
 Corner crossings
 ----------------
 
