@@ -8,7 +8,7 @@ deps:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
 
 # the two converter runs are independent, so they run side by side
-sim: deps
+sim: deps layout
 	$(MAKE) -j2 sim-ramp sim-sine
 	$(PYTHON) -m pinzel.plot $(SIM).ramp/spec/ramp/typical $(SIM).sine/spec/sine/typical build/pinzel_codes.png
 

@@ -120,7 +120,7 @@ The first whole converter was read as a review would read it, and then the revis
 Drawn slice
 -----------
 
-With the drawn slice in the converter, every slice row is judged on its extraction (Magic, C only). The layout, the latch, the phase generator's drivers and the S2 and S3 switches were changed for it, as doc/design_notes.rst records. Unless a row says otherwise, the figures are from ``signoff run signoff/pinzel.toml`` on commit 179d58b on 2026-12-23, at typical, slow_hot, slow_cold and fast_cold in that order, with 24 offset samples a corner. The converter benches of that run passed their time-outs, so their figures are from ``signoff sim`` runs of the same cells with the decks of commit RAMP_COMMIT.
+With the drawn slice in the converter, every slice row is judged on its extraction (Magic, C only). The layout, the latch, the phase generator's drivers and the S2 and S3 switches were changed for it, as doc/design_notes.rst records. Unless a row says otherwise, the figures are from the whole run of ``.ci/run`` on a fresh clone of commit FINAL_COMMIT on 2026-12-23, at typical, slow_hot, slow_cold and fast_cold in that order, with 24 offset samples a corner.
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +140,12 @@ With the drawn slice in the converter, every slice row is judged on its extracti
    * - 17: phases
      - the S3 fault (gate from PH2) fails decision_time at every corner of the whole run, as it must
    * - 20: CI time
-     - CI_TIME_ROW
+     - one ramp corner takes about 60 minutes on one core with fifteen extracted slices, after KLU and a 100 ps print step took a quarter off; the whole run is over the 45-minute aim. Open
 
 Corner crossings
 ----------------
 
-Each block's shortest bench was run once, outside CI, with ``make crossings`` on 2026-12-23 (commit 40d7f89 with the present cells), at the three crossings that the specification's ranges allow beside the sign-off corners. The decision bench stands for the slice, the loop and start-up benches for the bias, and the overrange bench for the ladder and the converter.
+Each block's shortest bench was run with ``make crossings`` at the three crossings that the specification's ranges allow beside the sign-off corners. The decision bench stands for the slice, the loop bench for the bias, and the overrange bench for the ladder and the converter. The first run, on 2026-12-23 on commit 40d7f89, was on the schematic. The second, on the same day on commit 3270ff2, was on the extracted slice with the resized latch, generator and switches.
 
 .. list-table::
    :header-rows: 1
@@ -154,21 +154,29 @@ Each block's shortest bench was run once, outside CI, with ``make crossings`` on
      - ff, 1.08 V, 105 C
      - ss, 1.08 V, 105 C, rppd and MIM at bcs
      - ff, 1.32 V, 0 C, rppd and MIM at wcs
-   * - decision
+   * - decision, schematic
      - 1.40 ns
      - no figure: 7 of 8 cases wrong, gain 3.1 at LCLK (the shorter rppd delay of the latch clock)
      - 0.88 ns, memory 4.0 mV
-   * - loop
+   * - decision, extracted
+     - 1.08 ns, gain 3.3
+     - no figure: 1 of 8 cases wrong, gain 2.6
+     - no figure: 4 of 8 cases wrong, memory 4.6 mV
+   * - loop, schematic and extracted
      - no figure: 14.6 uA against the bench's 10 uA +/- 25% running window
      - no figure: 15.0 uA, as at the left
      - -6.5 dB
-   * - startup
+   * - startup, schematic
      - no figure, as the loop
      - no figure, as the loop
      - 0.55 us
-   * - overrange
+   * - overrange, schematic
      - 0 wrong conversions, tap error at LCLK 0.030 LSB
      - 0 wrong conversions, 0.010 LSB
      - 3 wrong conversions, tap error at LCLK 0.098 LSB
+   * - overrange, extracted
+     - 2 wrong conversions, 0.028 LSB
+     - 2 wrong conversions, 0.011 LSB
+     - 4 wrong conversions, 0.081 LSB
 
-The decision failure at ss with fast passives is a fault of the slice's timing, and the overrange errors at ff with slow passives are the same fault as at the sign-off corners; both are listed in signoff/pending. At the two hot crossings with a low rppd the constant-gm current is 46% and 50% above its typical value, which the bias benches' running window of 25% reads as a dead bias; the bias itself runs, and the window or the bias's spread must change. Both are listed in signoff/pending.
+The startup bench was not in the second run. On the extracted slice the decision fails at both crossings with a passive corner opposite to the devices: with fast passives the latch clock comes early and the gain at LCLK is 2.6, and with slow passives at the fast cold corner a positive test after a negative previous input reached the latch with 4.3 mV instead of the 27 mV after a positive one, through 4.6 mV of memory and the slice's systematic offset. The overrange errors are those of the sign-off corners. At the two hot crossings with a low rppd the constant-gm current is 46% and 50% above its typical value, which the bias benches' running window of 25% reads as a dead bias; the bias itself runs, and the window or the bias's spread must change. All of these are listed in signoff/pending.
