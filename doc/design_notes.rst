@@ -106,12 +106,21 @@ Fix.
 - Generator. The output drivers and predrivers of pz_phases are 2 to 8 times wider, sized for fifteen slices with the first layout's wiring, so every crossing stays within 30 ps of the old generator into the old load. The single-slice benches load it with fourteen times the extracted wiring of each timing net.
 - S2 and S3 are twice as wide. With the drawn wiring the residual offset at slow_cold was 3.2 mV sigma over six samples, and the coupling capacitors did not settle within the autozero window. With the wider switches the same six samples gave 1.65 mV, and the decision bench's memory at slow_cold fell from 5.2 mV to 2.2 mV.
 
-Status. Fixed for the rows. The decision bench on the extracted slice gives 1.07, 1.69, 1.70 and 0.78 ns with every case right, at typical, slow_hot, slow_cold and fast_cold. The gain at LCLK (3.0 at fast_cold, 4.2 at slow_hot) and the memory at slow_cold (2.2 mV) stay short of the plan's margins and are listed in signoff/pending.
+Status. Fixed for the rows. In the .ci/run of commit cfeacce the decision bench on the extracted slice gives 1.07, 1.69, 1.70 and 0.78 ns with every case right, at typical, slow_hot, slow_cold and fast_cold. The gain at LCLK (3.0 at fast_cold, 4.2 at slow_hot) and the memory at slow_cold (2.2 mV) stay short of the plan's margins and are listed in signoff/pending.
 
 Systematic offset of the drawn slice
 ------------------------------------
 
 On the extracted slice the 24 offset samples of every corner share a mean of 1.8 to 5.2 mV, which the schematic does not show. The extraction has unequal couplings on the two halves of a differential pair, for example 2.24 fF against 1.54 fF from the preamp tails to o1p and o1n, and 0.45 fF against 0.72 fF from the latch's pair drains to lp. Every slice is drawn alike, so the shift moves all fifteen thresholds together. It does not enter DNL or the endpoint INL, but it narrows the quarter-LSB margin of the overrange bench. Not fixed. The mirrored rows would need the split devices placed so that each output sees the same neighbours.
+
+Converter transfer narrower than the ideal one
+----------------------------------------------
+
+With fifteen extracted slices the ramp's first and last transition levels lie 16 to 25 mV inside the ideal -175 mV and +175 mV (``signoff sim signoff/pinzel.toml ramp`` on commit bebcbc4: -153.2 and +159.3 mV at typical, -159.4 and +162.5 mV at slow_hot, -156.3 and +159.3 mV at slow_cold, -150.0 and +156.2 mV at fast_cold). DNL and the endpoint INL stay within 0.5 LSB, but against the ideal quantiser the ramp at fast_cold has 2 conversions two codes off, and the 60 MHz sine at typical also has 2 (``signoff sim ... sine --corner typical``, same commit). On the schematic of commit 07edc69 both were 0. The thresholds read from the sine also move by 10 to 30 mV from one conversion to the next.
+
+Cause. Not established. The overrange bench prints a reference step of 23.5 mV, since the benches feed the 800 ohm ladder through 25 ohm a side. That moves the end levels 10.5 mV inward, on the schematic as well, and leaves 6 to 15 mV unexplained. One check points away from the slice itself: the offset bench with its taps moved to a +150 mV threshold (a copy of the deck, ``signoff sim ... offset --corner typical --samples 0``) found the extracted slice's threshold 0.05 mV below the tap, and the schematic's 2.5 mV below, so a lone slice driven through 750 ohm does not narrow the transfer. The narrowing then arises in the converter, from the shared input source, the ladder or the other slices.
+
+Status. Open, and listed in signoff/pending.
 
 Noise bench on the extracted slice
 ----------------------------------

@@ -120,7 +120,7 @@ The first whole converter was read as a review would read it, and then the revis
 Drawn slice
 -----------
 
-With the drawn slice in the converter, every slice row is judged on its extraction (Magic, C only). The layout, the latch, the phase generator's drivers and the S2 and S3 switches were changed for it, as doc/design_notes.rst records. Unless a row says otherwise, the figures are from the whole run of ``.ci/run`` on a fresh clone of commit FINAL_COMMIT on 2026-12-23, at typical, slow_hot, slow_cold and fast_cold in that order, with 24 offset samples a corner.
+With the drawn slice in the converter, every slice row is judged on its extraction (Magic, C only). The layout, the latch, the phase generator's drivers and the S2 and S3 switches were changed for it, as doc/design_notes.rst records. Unless a row says otherwise, the figures are from the whole run of ``.ci/run`` on a fresh clone of commit cfeacce on 2026-12-23, at typical, slow_hot, slow_cold and fast_cold in that order, with 24 offset samples a corner.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ With the drawn slice in the converter, every slice row is judged on its extracti
    * - 17: phases
      - the S3 fault (gate from PH2) fails decision_time at every corner of the whole run, as it must
    * - 20: CI time
-     - one ramp corner takes about 60 minutes on one core with fifteen extracted slices, after KLU and a 100 ps print step took a quarter off; the whole run is over the 45-minute aim. Open
+     - whole run: 4196 s for all of ``.ci/run`` on 8 cores, over the 45-minute aim. The longest run was a ramp corner (3588 s, with fifteen extracted slices, after KLU and a 100 ps print step took a quarter off), then the sine (1826 s) and an overrange corner (767 s); 96 offset samples took 3875 s in all. Open
 
 Corner crossings
 ----------------

@@ -30,7 +30,7 @@ Device sizes are argued from the gm/ID and inverter-delay tables in sizing/table
 
 ## Results
 
-The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit FINAL_COMMIT on 2026-12-23 (CI_SECONDS s on 8 cores). Every slice row is judged on the drawn slice, extracted by Magic (C only), and the converter benches hold fifteen extracted slices. The ladder, the bias and the phase generator are schematics with their estimated wire loads. Offset is the sigma of 24 fixed-seed samples at each corner. A dash means the run printed no figure, and the reason is in signoff/pending.
+The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit cfeacce on 2026-12-23 (4196 s on 8 cores). Every slice row is judged on the drawn slice, extracted by Magic (C only), and the converter benches hold fifteen extracted slices. The ladder, the bias and the phase generator are schematics with their estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders' cells.spice hold the Magic-extracted slice and no pz_latch subcircuit (checked in the decision, offset, noise, ramp, sine and overrange runs of this run). Offset is the sigma of 24 fixed-seed samples at each corner. A dash means the run printed no figure, and the reason is in signoff/pending.
 
 | Row | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
@@ -38,7 +38,10 @@ The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of
 | offset_without_autozero, estimate | 12.4 mV | 8.8 mV | 9.4 mV | 16.6 mV | printed |
 | noise_input, estimate | 0.57 mV | 0.69 mV | 0.49 mV | 0.58 mV | 1.5 mV |
 | decision_time | 1.07 ns | 1.69 ns | 1.70 ns | 0.78 ns | 2.0 ns |
-RAMP_ROWS
+| dnl | 0.26 LSB | 0.09 LSB | 0.17 LSB | 0.29 LSB | 0.5 LSB |
+| inl | 0.36 LSB | 0.17 LSB | 0.22 LSB | 0.43 LSB | 0.5 LSB |
+| missing_codes | 0 | 0 | 0 | 0 | 0 |
+| ramp_code_errors | 0 | 0 | 0 | 2 | 0 |
 | sine_code_errors | 2 | | | | 0 |
 | power | 9.19 mW | | | | 12 mW |
 | bias_startup | 0.50 us | 0.63 us | 0.65 us | 0.37 us | 1.0 us |
@@ -48,11 +51,16 @@ RAMP_ROWS
 
 The decision bench also printed the gain from the input to the latch at LCLK (4.46, 4.20, 6.64 and 3.02) and the memory of a 1.5 x full-scale previous input (1.12, 0.21, 2.23 and 0.81 mV). The residual offsets have means of 3.2, 3.3, 1.8 and 5.2 mV, which the drawn slice's unequal couplings give every slice alike. The sine run sampled its ideal quantiser at S3's release, 2.137 ns into each cycle, less an input delay of 0.245 ns from an AC run of the input network. The sine and power rows are set at typical only.
 
-Not met: sine_code_errors, whose thresholds move by 10 to 30 mV from one conversion of the sine to the next on the extracted slice, and overrange_code_errors, whose quarter-LSB margin the systematic offset and the SIN charge at the end thresholds take. Among the plan's own targets, the 2.0 mV offset margin and the 2 mV memory at slow_cold, the gain of 5 at LCLK at three corners, the 1.6 ns decision margin at the slow corners, the preamp headroom, input tracking at slow_cold, the SIN-width shift and the corner crossings recorded in doc/design_review.rst are missed. doc/design_notes.rst has the causes and the attempts, and signoff/pending lists every open item with its figure. The behavioural model, the encoder and its flow are not built yet.
+Three rows are not met, and signoff/pending lists them with their figures:
+
+- sine_code_errors at typical and ramp_code_errors at fast_cold. The extracted converter's transfer is narrower than the ideal one (at fast_cold the ramp's first and last levels sit 25 mV and 19 mV inside), and the thresholds read from the sine move by 10 to 30 mV from one conversion to the next.
+- overrange_code_errors at every corner. The slice's systematic offset and the narrowing at the end thresholds take most of the quarter-LSB margin.
+
+Among the plan's own targets, these are missed: the 2.0 mV offset margin and the 2 mV memory at slow_cold, the gain of 5 at LCLK at three corners, the 1.6 ns decision margin at the slow corners, the preamp headroom, input tracking at slow_cold, the SIN-width shift, and the corner crossings recorded in doc/design_review.rst. doc/design_notes.rst has the causes found so far and the attempts. The behavioural model, the encoder and its flow are not built yet.
 
 ![Codes on the ramp and the sine at typical](doc/pinzel_codes_typical.png)
 
-The plot is written by pinzel/plot.py from the typical ramp and sine run folders of `signoff sim` runs of commit bebcbc4, whose cells and benches are those of FINAL_COMMIT (`make sim` makes the same plot from its own runs).
+The plot is written by pinzel/plot.py from the typical ramp and sine run folders of `signoff sim` runs of commit bebcbc4, whose cells and benches are those of cfeacce and whose figures are the same (`make sim` makes the same plot from its own runs).
 
 ## Layout
 
@@ -62,8 +70,8 @@ pz_slice is drawn by layout/pz_slice.py, which places the kit's PCells from a de
 
 ## Set-up
 
-    make sim        # converter at typical on a slow ramp and a sine, plotted; about SIM_MINUTES minutes on 8 cores
-    make test       # the layout, pytest and the sign-off of every configuration in signoff/, as CI runs it; about CI_MINUTES minutes on 8 cores
+    make sim        # converter at typical on a slow ramp and a sine, plotted; about 65 minutes on 8 cores
+    make test       # the layout, pytest and the sign-off of every configuration in signoff/, as CI runs it; about 70 minutes on 8 cores
 
 `make sim` writes build/pinzel_codes.png. The review runs outside CI go through `signoff sim` on review/review.toml, which adds the corner crossings and the review benches to the project's configuration: `make crossings` (each block's shortest bench at the three crossings), `make review` (switches, preamp margins, SIN-width copy) and `make review-dead-bias` (the bias at about half its current, on a patched copy). Their results are kept in doc/design_review.rst. `make layout` writes build/layout/pz_slice.gds.
 
