@@ -664,8 +664,9 @@ def build(out_path, apart=frozenset(), split=frozenset()):
     # the width is fixed by the rails of abutted slices; spare width spreads the band's trunks apart,
     # twice as far beside a switching trunk
     half = SLICE_WIDTH / 2
-    if rows_at(columns)[1] > half:
-        sys.exit(f"rows need {2 * rows_at(columns)[1]:.2f} um, more than the slice's {SLICE_WIDTH} um")
+    need = rows_at(columns)[1]
+    if need > half:
+        sys.exit(f"rows need {2 * need:.2f} um, more than the slice's {SLICE_WIDTH} um")
     extent = columns
     while rows_at(extent + 1)[1] <= half:
         extent += 1
