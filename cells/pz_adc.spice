@@ -6,6 +6,8 @@ xladder REFP REFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 
 xphases VDD VSS PH1 PH2 S1B S2B S3B SIN SREF RST LCLK pz_phases
 
+xkick VDD VSS SREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 pz_kick
+
 * comparator j takes TAP(j) and TAP(16 - j), threshold (j - 8) x 25 mV
 xslice1 VDD VSS INP INN TAP1 TAP15 VBN VBP VCMI VCML S1B S2B S3B SIN SREF RST LCLK D1 pz_slice
 xslice2 VDD VSS INP INN TAP2 TAP14 VBN VBP VCMI VCML S1B S2B S3B SIN SREF RST LCLK D2 pz_slice

@@ -20,6 +20,7 @@ Pinzel is a 4-bit, 250 MS/s flash analog-to-digital converter on IHP SG13G2 sg13
 |---|---|
 | pz_adc | cells/pz_adc.spice |
 | pz_ladder | cells/pz_ladder.spice |
+| pz_kick | cells/pz_kick.spice |
 | pz_bias | cells/pz_bias.spice |
 | pz_slice | cells/pz_slice.spice |
 | pz_preamp | cells/pz_preamp.spice |
