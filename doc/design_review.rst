@@ -128,9 +128,9 @@ With the drawn slice in the converter, every slice row is judged on its extracti
    * - Finding
      - Test or run, and result on the extracted slice
    * - 11, 21, 22: memory
-     - decision bench: every case right, 1.07, 1.69, 1.70 and 0.78 ns; memory 1.12, 0.21, 2.23 and 0.81 mV (2 mV missed at slow_cold). Overrange bench: 3, 2, 3 and 3 wrong conversions. Open
+     - decision bench: every case right, 1.07, 1.69, 1.70 and 0.78 ns; memory 1.12, 0.21, 2.23 and 0.81 mV (2 mV missed at slow_cold). Overrange bench: 3, 2, 3 and 3 wrong conversions, and 0 at every corner once pz_kick was added (``.ci/run`` on commit 067131e)
    * - 12: ladder kick
-     - overrange bench: 0.054, 0.019, 0.044 and 0.072 LSB at LCLK, under 0.1 LSB
+     - overrange bench: 0.054, 0.019, 0.044 and 0.072 LSB at LCLK, under 0.1 LSB. The part of the kick that the preamps still held at LCLK moved the outer thresholds 3 to 10 mV inward; with pz_kick (``.ci/run`` on commit 067131e) the tap error is 0.038, 0.008, 0.034 and 0.048 LSB, the overrange bench reads every conversion right, the ramp has no code errors at any corner and the sine none at typical
    * - 13, 23: gain at LCLK and latch offset
      - gain 4.46, 4.20, 6.64 and 3.02 (5 missed at three corners). Residual offset 1.15, 1.65, 2.11 and 1.52 mV (2.0 mV margin missed at slow_cold), with means of 3.2, 3.3, 1.8 and 5.2 mV from the layout. The resized latch's own offset was not measured. Open
    * - 14: noise
@@ -140,7 +140,7 @@ With the drawn slice in the converter, every slice row is judged on its extracti
    * - 17: phases
      - the S3 fault (gate from PH2) fails decision_time at every corner of the whole run, as it must
    * - 20: CI time
-     - whole run: 4196 s for all of ``.ci/run`` on 8 cores, over the 45-minute aim. The longest run was a ramp corner (3588 s, with fifteen extracted slices, after KLU and a 100 ps print step took a quarter off), then the sine (1826 s) and an overrange corner (767 s); 96 offset samples took 3875 s in all. Open
+     - whole run: 4196 s for all of ``.ci/run`` on 8 cores, and 4317 s on commit 067131e, over the 45-minute aim. The longest run was a ramp corner (3588 s, 3743 s on 067131e, with fifteen extracted slices, after KLU and a 100 ps print step took a quarter off), then the sine (1826 s) and an overrange corner (767 s); 96 offset samples took 3875 s in all. Open
 
 Corner crossings
 ----------------

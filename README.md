@@ -31,7 +31,7 @@ Device sizes are argued from the gm/ID and inverter-delay tables in sizing/table
 
 ## Results
 
-The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit cfeacce on 2026-12-23 (4196 s on 8 cores). Every slice row is judged on the drawn slice, extracted by Magic (C only), and the converter benches hold fifteen extracted slices. The ladder, the bias and the phase generator are schematics with their estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders' cells.spice hold the Magic-extracted slice and no pz_latch subcircuit (checked in the decision, offset, noise, ramp, sine and overrange runs of this run). Offset is the sigma of 24 fixed-seed samples at each corner. A dash means the run printed no figure, and the reason is in signoff/pending.
+The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit 067131e on 2026-12-23 (4317 s on 8 cores). Every slice row is judged on the drawn slice, extracted by Magic (C only), and the converter benches hold fifteen extracted slices. The ladder, the bias and the phase generator are schematics with their estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders' cells.spice hold the Magic-extracted slice and no pz_latch subcircuit (checked in the decision, offset, noise, ramp, sine and overrange runs of commit cfeacce, whose slice is the same). Offset is the sigma of 24 fixed-seed samples at each corner. A dash means the run printed no figure, and the reason is in signoff/pending.
 
 | Row | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
@@ -39,29 +39,26 @@ The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of
 | offset_without_autozero, estimate | 12.4 mV | 8.8 mV | 9.4 mV | 16.6 mV | printed |
 | noise_input, estimate | 0.57 mV | 0.69 mV | 0.49 mV | 0.58 mV | 1.5 mV |
 | decision_time | 1.07 ns | 1.69 ns | 1.70 ns | 0.78 ns | 2.0 ns |
-| dnl | 0.26 LSB | 0.09 LSB | 0.17 LSB | 0.29 LSB | 0.5 LSB |
-| inl | 0.36 LSB | 0.17 LSB | 0.22 LSB | 0.43 LSB | 0.5 LSB |
+| dnl | 0.07 LSB | 0.08 LSB | 0.07 LSB | 0.08 LSB | 0.5 LSB |
+| inl | 0.13 LSB | 0.11 LSB | 0.07 LSB | 0.09 LSB | 0.5 LSB |
 | missing_codes | 0 | 0 | 0 | 0 | 0 |
-| ramp_code_errors | 0 | 0 | 0 | 2 | 0 |
-| sine_code_errors | 2 | | | | 0 |
-| power | 9.19 mW | | | | 12 mW |
+| ramp_code_errors | 0 | 0 | 0 | 0 | 0 |
+| sine_code_errors | 0 | | | | 0 |
+| power | 9.23 mW | | | | 12 mW |
 | bias_startup | 0.50 us | 0.63 us | 0.65 us | 0.37 us | 1.0 us |
 | bias_loop_gain | -6.3 dB | -6.2 dB | -6.3 dB | -6.3 dB | -3 dB |
-| overrange_code_errors (project row) | 3 | 2 | 3 | 3 | 0 |
-| ladder_kick (project row) | 0.054 LSB | 0.019 LSB | 0.044 LSB | 0.072 LSB | 0.1 LSB |
+| overrange_code_errors (project row) | 0 | 0 | 0 | 0 | 0 |
+| ladder_kick (project row) | 0.038 LSB | 0.008 LSB | 0.034 LSB | 0.048 LSB | 0.1 LSB |
 
 The decision bench also printed the gain from the input to the latch at LCLK (4.46, 4.20, 6.64 and 3.02) and the memory of a 1.5 x full-scale previous input (1.12, 0.21, 2.23 and 0.81 mV). The residual offsets have means of 3.2, 3.3, 1.8 and 5.2 mV, which the drawn slice's unequal couplings give every slice alike. The sine run sampled its ideal quantiser at S3's release, 2.137 ns into each cycle, less an input delay of 0.245 ns from an AC run of the input network. The sine and power rows are set at typical only.
 
-Three rows are not met, and signoff/pending lists them with their figures:
-
-- sine_code_errors at typical and ramp_code_errors at fast_cold. The extracted converter's transfer is narrower than the ideal one (at fast_cold the ramp's first and last levels sit 25 mV and 19 mV inside), and the thresholds read from the sine move by 10 to 30 mV from one conversion to the next.
-- overrange_code_errors at every corner. The slice's systematic offset and the narrowing at the end thresholds take most of the quarter-LSB margin.
+Every row of the specification that is built is met. The converter's reference kick is compensated by pz_kick, which pushes each tap back with a delayed copy of SREF (doc/design_notes.rst, "Converter transfer narrower than the ideal one"). The benches' 25 ohm reference feeds still put the outer thresholds 10 to 12 mV inside the ideal ones.
 
 Among the plan's own targets, these are missed: the 2.0 mV offset margin and the 2 mV memory at slow_cold, the gain of 5 at LCLK at three corners, the 1.6 ns decision margin at the slow corners, the preamp headroom, input tracking at slow_cold, the SIN-width shift, and the corner crossings recorded in doc/design_review.rst. doc/design_notes.rst has the causes found so far and the attempts. The behavioural model, the encoder and its flow are not built yet.
 
 ![Codes on the ramp and the sine at typical](doc/pinzel_codes_typical.png)
 
-The plot is written by pinzel/plot.py from the typical ramp and sine run folders of `signoff sim` runs of commit bebcbc4, whose cells and benches are those of cfeacce and whose figures are the same (`make sim` makes the same plot from its own runs).
+The plot is written by pinzel/plot.py from the typical ramp and sine run folders of that `.ci/run` (`make sim` makes the same plot from its own runs).
 
 ## Layout
 
@@ -72,7 +69,7 @@ pz_slice is drawn by layout/pz_slice.py, which places the kit's PCells from a de
 ## Set-up
 
     make sim        # converter at typical on a slow ramp and a sine, plotted; about 65 minutes on 8 cores
-    make test       # the layout, pytest and the sign-off of every configuration in signoff/, as CI runs it; about 70 minutes on 8 cores
+    make test       # the layout, pytest and the sign-off of every configuration in signoff/, as CI runs it; about 72 minutes on 8 cores
 
 `make sim` writes build/pinzel_codes.png. The review runs outside CI go through `signoff sim` on review/review.toml, which adds the corner crossings and the review benches to the project's configuration: `make crossings` (each block's shortest bench at the three crossings), `make review` (switches, preamp margins, SIN-width copy) and `make review-dead-bias` (the bias at about half its current, on a patched copy). Their results are kept in doc/design_review.rst. `make layout` writes build/layout/pz_slice.gds.
 
