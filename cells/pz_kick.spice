@@ -1,6 +1,6 @@
 .subckt pz_kick VDD VSS SREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 
-* when sref closes, the two c1 plates on each tap pull it toward the input common mode, 5 to 10 mv at the outer
+* when sref closes, the two c1 plates on each tap pull it toward the input common mode, 3 to 10 mv at the outer
 * thresholds by lclk. a copy of sref taken two gates later, once the reference switches conduct, pushes each tap back
 
 * sref copies

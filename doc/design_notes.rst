@@ -122,7 +122,7 @@ Cause. Two parts. The benches feed the 800 ohm ladder through 25 ohm a side, so 
 
 The kick was measured on probe decks of the whole converter with a DC input of 165 and 175 mV, run with ``signoff sim`` on a scratch configuration outside signoff/ (not kept), reading slice 15's threshold from its latch inputs at LCLK rise. At typical the taps stood at 164.73 mV when quiet and slice 15's threshold was 157.5 mV. With the taps driven from ideal sources in a copy of pz_adc, the threshold was 164.3 mV, so the slice itself adds 0.4 mV and the kick 6.8 mV. It was 9.8 mV at fast_cold, 5.4 mV at slow_cold and 3.4 mV at slow_hot.
 
-Attempts, each on a copy of pz_adc in the same probe deck at typical:
+Attempts, each on a copy of pz_adc in the same probe deck, at typical unless named:
 
 1. A 2 pF cap_cmim on every tap. The dip became smaller but lasted longer, and the threshold was still 4.3 mV inside.
 2. Compensation caps from SREF to the upper taps and from SIN to the lower taps, sized from 2 C1 (tap - 0.25 V) / VDD. Only 2.6 mV was recovered. SIN opens before SREF closes, so the ladder had recovered from the lower taps' push before the plates reached the taps, and the part of SREF's own edge that comes before the switches conduct is lost the same way.
