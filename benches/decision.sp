@@ -48,11 +48,12 @@ xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save v(d) v(ph2) v(lclk) v(xslice.xlatch.op) v(xslice.xlatch.on) v(xslice.lp) v(xslice.ln) v(vdd)
+save v(d) v(ph1) v(ph2) v(lclk) v(xslice.xlatch.op) v(xslice.xlatch.on) v(xslice.lp) v(xslice.ln) v(vdd)
 tran 10p 64n
 let sa = v(xslice.xlatch.op) - v(xslice.xlatch.on)
 let vlatch = v(xslice.lp) - v(xslice.ln)
 .include decision.ctl
+.include regeneration.ctl
 .endc
 
 .end

@@ -8,13 +8,14 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise ValueError(f"{folder}: no run.sp and run.log, so the run did not start or was removed")
-    # the post script writes last when the bench has one
-    finished = max(path.stat().st_mtime for path in (log, folder / "post.log") if path.is_file())
-    return finished - deck.stat().st_mtime
+    # a deck bench leaves run.sp and run.log, a command bench its command line and log
+    for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        if (folder / start).is_file() and (folder / end).is_file():
+            # the post script writes last when the bench has one
+            finished = max(path.stat().st_mtime for path in (folder / end, folder / "post.log") if path.is_file())
+            return finished - (folder / start).stat().st_mtime
+    raise ValueError(f"{folder}: no run.sp and run.log, nor command.log.cmd and command.log, so the run did "
+                     "not start or was removed")
 
 
 def bench_times(spec):

@@ -16,10 +16,8 @@ def value_at(response, name):
     return float(np.abs(np.interp(GAIN_FREQUENCY, frequency, response[name])))
 
 
-def main():
-    folder = run_folder()
-    temp_c = run_temperature()
-
+def input_noise(folder, temp_c):
+    """Gains of the compare phase and each input-referred term in volts, from a noise run's folder."""
     names = ["gain_p1", "gain_p2", "gain_latch", "cap_c1", "cap_c2", "cap_c3"]
     response = measure.read_wrdata(folder / "compare_gain.dat", names)
     gain_p1, gain_p2, gain_latch, c1, c2, c3 = (value_at(response, name) for name in names)
@@ -39,10 +37,14 @@ def main():
         "ktc_c2_mv": np.sqrt(2) * measure.ktc_noise(c2, temp_c) / gain_p2,
         "ktc_c3_mv": np.sqrt(2) * measure.ktc_noise(c3, temp_c) / gain_latch,
     }
+    gains = {"gain_p1": gain_p1, "gain_p2": gain_p2, "gain_latch": gain_latch}
+    return gains, terms
 
-    print_figure("gain_p1", gain_p1)
-    print_figure("gain_p2", gain_p2)
-    print_figure("gain_latch", gain_latch)
+
+def main():
+    gains, terms = input_noise(run_folder(), run_temperature())
+    for name, value in gains.items():
+        print_figure(name, value)
     for name, value in terms.items():
         print_figure(name, 1e3 * value)
     print_figure("input_rms_mv", 1e3 * np.sqrt(sum(value ** 2 for value in terms.values())))

@@ -5,9 +5,9 @@ import pytest
 from pinzel.bench_times import bench_times
 
 
-def make_run(folder, start, end, post=None):
+def make_run(folder, start, end, post=None, files=("run.sp", "run.log")):
     folder.mkdir(parents=True)
-    for name, stamp in (("run.sp", start), ("run.log", end), ("post.log", post)):
+    for name, stamp in ((files[0], start), (files[1], end), ("post.log", post)):
         if stamp is not None:
             path = folder / name
             path.write_text("")
@@ -22,6 +22,18 @@ def test_longest_and_total_in_both_orders(tmp_path, first, second):
     times = bench_times(tmp_path)
     assert times["offset"] == (2, 100, 140)
     assert times["ramp"] == (1, 2450, 2450)
+
+
+def test_command_bench_from_its_command_and_log(tmp_path):
+    make_run(tmp_path / "model" / "slow_hot", 500, 620, files=("command.log.cmd", "command.log"))
+    make_run(tmp_path / "model" / "slow_cold", 500, 560, files=("command.log.cmd", "command.log"))
+    assert bench_times(tmp_path)["model"] == (2, 120, 180)
+
+
+def test_command_without_log_fails(tmp_path):
+    make_run(tmp_path / "agree" / "typical", 0, None, files=("command.log.cmd", "command.log"))
+    with pytest.raises(ValueError, match="no run.sp and run.log"):
+        bench_times(tmp_path)
 
 
 def test_missing_log_fails(tmp_path):
