@@ -95,3 +95,9 @@ $(LAYOUT_VENV)/bin/python:
 
 layout: $(LAYOUT_VENV)/bin/python
 	$(LAYOUT_VENV)/bin/python layout/pz_slice.py build/layout/pz_slice.gds
+
+# datasheet plots from the folders of the last `signoff run signoff/pinzel.toml`
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	$(PYTHON) -m pinzel.datasheet_plots build/signoff/pinzel/spec build/datasheet
