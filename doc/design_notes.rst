@@ -171,3 +171,31 @@ Offset sample without an operating point at slow_cold
 In the whole run on commit 40d7f89, sample 13 of the offset bench at slow_cold stopped at its first operating point: gmin stepping, source stepping and the transient operating point all failed, with every node at NaN. A plain ``op`` of the same deck converged, and so did a run without the search's first change of the input, so the Newton iteration was marginal rather than the circuit bistable.
 
 Fix. The offset deck sets ``.option rshunt=1e12``, a 1 Tohm conductance from every node to ground, which leaks about 1 pA. A copy of that sample's deck with the option converged at once, and ``signoff sim signoff/pinzel.toml offset --corner slow_cold --samples 24`` then gave all 24 samples, 1.88 mV sigma.
+
+Model bench blind to the drawn slice's inner nets
+-------------------------------------------------
+
+The first run of the model bench, ``signoff sim`` at slow_hot on a scratch configuration holding the bench (2026-12-23), stopped with no regeneration time constant. The decision deck inside it had found no vector xslice.xlatch.op.
+
+Cause. The extracted slice is flat and names the nets of its sub-blocks with underscores (xlatch_op). A deck bench of signoff has its probes renamed to match, but a command bench includes the netlist as it is. The same run tied the noise deck's holding resistors of the lone latch to new, floating nodes.
+
+Fix. model/blocks.py renames every probe into a slice (xslice.xlatch.op becomes xslice.xlatch_op) when the netlist's pz_slice holds that net, before it runs a deck. The next run at slow_hot printed a time constant of 75.9 ps and SNDR 25.43 dB.
+
+Agree search read in its own conversion
+---------------------------------------
+
+The offset bench reads each decision 1.0 ns into the next conversion and moves the input there, which leaves 0.8 ns of tracking for the step. Through the converter's 50 ohm source and fifteen C1 pairs (about 0.36 ns) that would leave about a tenth of each step on C1, up to 2.7 mV for a step of one LSB, against the 0.2 LSB comparison.
+
+Fix. The agree bench reads each comparator's D at 3.9 ns into its own conversion, after the decision at typical (1.07 ns after PH2 rise in the decision bench), and moves the input there, while SIN is open, so each step settles over a whole tracking phase. The bench runs at typical only. A D still between the rails at that instant is counted and ends that search at its input. ``signoff sim`` of the agree bench at typical on 2026-12-23 counted none, and its fifteen levels lay within 0.098 LSB of the model's.
+
+Offset term of the model read from the latch pair
+-------------------------------------------------
+
+The model draws each comparator's residual offset from a sigma, but a bench without samples runs no mismatch. The model bench therefore takes the sigma as the latch input pair's Pelgrom estimate, sqrt(2) A_VT / sqrt(W L) with the kit's own coefficient, over the simulated gain at LCLK. At slow_hot that gives 0.76 mV, where the offset bench's 24 samples gave 1.65 mV on the same slice (``.ci/run`` on commit 067131e). The rest comes from the latch's other devices and the slice's injection, which the estimate leaves out. Not fixed. With the parameters of the slow_hot run above and the offset bench's 1.65 mV in place of the estimate, the model gives 25.25 dB against 25.43 dB, so its SNDR at the slow corners may read about 0.2 dB high.
+
+Encoder not co-simulated in the converter benches
+-------------------------------------------------
+
+pz_encoder was run inside the ngspice transient through XSPICE d_cosim and Icarus on a copy of the sine deck cut to four conversions (``signoff sim`` at typical on a scratch configuration, 2026-12-23). Its codes matched the thermometer code of D1 to D15 two clock edges earlier in all four conversions, and the run took no measurably longer.
+
+Icarus's runtime runs once in an ngspice process, and every analysis restarts d_cosim, so a deck that holds the encoder can run only its transient. The sine bench runs an operating point and an AC analysis of the input network before its transient, for the ideal quantiser's delay, so it cannot hold the encoder as it stands. Other traps met: any XSPICE device sets trtol to 1 for the whole circuit unless xtrtol is set, and a d_cosim delay shorter than the largest time step stopped the converter run with "time reversal" errors. Not done. The sine bench's delay must first move to a run of its own.

@@ -65,7 +65,7 @@ The plan was reviewed before design work, and again after the first whole conver
    * - Ramp reads levels to 0.125 LSB
      - false fail on model agreement
      - agree bench refines levels by bisection
-     - not built yet (listed in signoff/pending).
+     - ``.ci/run`` on a fresh clone of commit a969808: the agree bench finds each of the fifteen levels on the whole converter at typical by a search of its own, from +/-1 LSB to a bracket of 1/16 LSB, and the worst gap to the model is 0.098 LSB against 0.2 LSB.
    * - CI time
      - over the 30-minute aim
      - faults aimed at short rows
