@@ -18,13 +18,13 @@ from pinzel.noise import input_noise
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-COMPARATORS = 15
 LSB = 0.025
 INPUT_FREQUENCY = 60e6
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SETTING = re.compile(r"^let (\w+) = ")
 PROBE = re.compile(r"\bx\w*(?:\.\w+){2,}")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*Error\b.*$", re.MULTILINE)
 MEMORY = re.compile(r"memory at 200 mV: (\S+) (\S+) V, at 300 mV: (\S+) (\S+) V")
 PAIR_DEVICE = re.compile(r"^xinp\s.*\sw=(\S+)u\s+l=(\S+)u", re.MULTILINE)
 MISMATCH = re.compile(r"^\.param\s+sg13g2_lv_nmos_delvto_mm\s*=\s*(\S+)", re.MULTILINE)
@@ -130,6 +130,10 @@ def simulate(deck, folder, setup, settings=None):
     log = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{folder / 'run.log'}: ngspice exited with {result.returncode}")
+    # ngspice goes on after a missing vector or a bad line, so its log is read for errors too
+    error = ERROR.search(log)
+    if error:
+        raise SimulationError(f"{folder / 'run.log'}: {error.group(0).strip()}")
     return figures(log), log
 
 

@@ -196,3 +196,37 @@ def test_agree_search_stopped_short_fails(tmp_path, monkeypatch):
     fake_simulation(monkeypatch, text)
     with pytest.raises(blocks.SimulationError, match="3 pauses"):
         agree.search(6, 7, setup_in(tmp_path))
+
+
+def fake_ngspice(tmp_path, monkeypatch, log, code=0):
+    """blocks.simulate with ngspice replaced by a script that prints log and exits with code."""
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!/bin/sh\ncat <<'END'\n{log}\nEND\nexit {code}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:/usr/bin:/bin")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pz_slice VDD VSS\n.ends pz_slice\n")
+    setup = {"header": tmp_path / "header.spice", "netlist": netlist, "stdcells": tmp_path / "cells.spice"}
+    return lambda: blocks.simulate("agree.sp", tmp_path / "run", setup, {"first": 2, "last": 3})
+
+
+def test_simulate_reads_figures_and_narrows_the_deck(tmp_path, monkeypatch):
+    run = fake_ngspice(tmp_path, monkeypatch, "level_2 = -0.15\nlevel_3 = -0.125")
+    found, _ = run()
+    assert found == {"level_2": -0.15, "level_3": -0.125}
+    deck = (tmp_path / "run" / "run.sp").read_text().splitlines()
+    assert "let first = 2" in deck and "let last = 3" in deck
+    assert ".include agree.ctl" not in deck
+
+
+def test_simulate_fails_on_an_error_line(tmp_path, monkeypatch):
+    run = fake_ngspice(tmp_path, monkeypatch, "Error: no such vector v(d3)\nlevel_2 = -0.15")
+    with pytest.raises(blocks.SimulationError, match="no such vector"):
+        run()
+
+
+def test_simulate_fails_on_a_crash(tmp_path, monkeypatch):
+    run = fake_ngspice(tmp_path, monkeypatch, "level_2 = -0.15", code=1)
+    with pytest.raises(blocks.SimulationError, match="exited with 1"):
+        run()
