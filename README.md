@@ -35,7 +35,7 @@ pz_encoder registers D1 to D15 at PH1 fall, corrects bubbles by a three-input ma
 
 ## Results
 
-The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit a969808 on 2026-12-23, which ended in SIGNOFF PASS on signoff/pinzel.toml and signoff/pz_slice.toml. Every slice row is judged on the drawn slice, extracted by Magic (C only), and the converter benches hold fifteen extracted slices. The ladder, pz_kick, the bias and the phase generator are schematics with their estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders' cells.spice hold the Magic-extracted slice and no pz_latch subcircuit (checked in the decision, offset, noise, ramp, sine and overrange runs of commit cfeacce, whose slice is the same). The sndr rows are the model's, with parameters from block runs at the same corner in the same sign-off, and model_agreement compares the model with the extracted converter. Offset is the sigma of 24 fixed-seed samples at each corner. An empty cell is a corner at which the row is not set.
+The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit a969808 on 2026-12-23, which ended in SIGNOFF PASS on signoff/pinzel.toml and signoff/pz_slice.toml. A second `.ci/run`, on a fresh clone of commit 9bb4d64 (the same benches and cells), printed the same figures in 5551 s. Every slice row is judged on the drawn slice, extracted by Magic (C only), and the converter benches hold fifteen extracted slices. The ladder, pz_kick, the bias and the phase generator are schematics with their estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders' cells.spice hold the Magic-extracted slice and no pz_latch subcircuit (checked in the decision, offset, noise, ramp, sine and overrange runs of commit cfeacce, whose slice is the same). The sndr rows are the model's, with parameters from block runs at the same corner in the same sign-off, and model_agreement compares the model with the extracted converter. Offset is the sigma of 24 fixed-seed samples at each corner. An empty cell is a corner at which the row is not set.
 
 | Row | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
@@ -81,8 +81,8 @@ pz_slice is drawn by layout/pz_slice.py, which places the kit's PCells from a de
 
 ## Set-up
 
-    make sim        # converter at typical on a slow ramp and a sine, plotted; about 65 minutes on 8 cores
-    make test       # the layout, pytest and the sign-off of every configuration in signoff/, as CI runs it; about CI_MINUTES minutes on 8 cores
+    make sim        # converter at typical on a slow ramp and a sine, plotted; about 90 minutes on 8 cores (the ramp alone took 5344 s in the .ci/run of commit 9bb4d64)
+    make test       # the layout, pytest and the sign-off of every configuration in signoff/, as CI runs it; about 93 minutes on 8 cores (5551 s for the whole .ci/run of commit 9bb4d64), most of it the four ramp corners
 
 `make sim` writes build/pinzel_codes.png. The review runs outside CI go through `signoff sim` on review/review.toml, which adds the corner crossings and the review benches to the project's configuration: `make crossings` (each block's shortest bench at the three crossings), `make review` (switches, preamp margins, SIN-width copy) and `make review-dead-bias` (the bias at about half its current, on a patched copy). Their results are kept in doc/design_review.rst. `make layout` writes build/layout/pz_slice.gds, and `make datasheet-plots` draws the datasheet's plots from the last `signoff run signoff/pinzel.toml` into build/datasheet.
 
