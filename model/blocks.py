@@ -223,19 +223,13 @@ def latch_offset_sigma(gain_lclk):
 BLOCKS = {"ladder": ladder, "decision": decision, "injection": injection, "noise": noise}
 
 
-def run_blocks(names, setup, folder):
-    """The named blocks side by side, one ngspice run each, merged into one parameter set."""
-    with ThreadPoolExecutor(max_workers=len(names)) as pool:
-        runs = {name: pool.submit(BLOCKS[name], folder / name, setup) for name in names}
-        results = {name: run.result() for name, run in runs.items()}
-    params = {"lsb": LSB}
-    for result in results.values():
-        params.update(result)
-    return params
-
-
 def parameters(setup):
-    """Every parameter of the model at the corner of setup."""
-    params = run_blocks(list(BLOCKS), setup, setup["folder"])
+    """Every parameter of the model at the corner of setup, from the blocks run side by side."""
+    with ThreadPoolExecutor(max_workers=len(BLOCKS)) as pool:
+        runs = [pool.submit(block, setup["folder"] / name, setup) for name, block in BLOCKS.items()]
+        results = [run.result() for run in runs]
+    params = {"lsb": LSB}
+    for result in results:
+        params.update(result)
     params["offset_sigma"] = latch_offset_sigma(params["gain_lclk"])
     return params

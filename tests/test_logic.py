@@ -106,25 +106,14 @@ def test_missing_simulator_fails(tmp_path):
     assert "iverilog is not on PATH" in result.stderr
 
 
-def test_compile_error_fails(tmp_path):
+@pytest.mark.parametrize("path, old, new", [
+    ("rtl/pz_encoder.sv", "endmodule", ""),
+    ("benches/logic/reset_tb.sv", "logic.reset_unknowns = %0d", "logic.reset_unknowns = %0d?"),
+    ("benches/logic/encoder_tb.sv", '$display("logic.mismatches', '$write("logic.count'),
+], ids=["compile_error", "garbled_output", "missing_output"])
+def test_broken_copy_fails(tmp_path, path, old, new):
     root = copy_project(tmp_path / "copy")
-    replace(root / "rtl/pz_encoder.sv", "endmodule", "")
-    result = run_bench(root, tmp_path / "run")
-    assert result.returncode != 0
-    assert figures(result.stdout) == {}
-
-
-def test_garbled_testbench_output_fails(tmp_path):
-    root = copy_project(tmp_path / "copy")
-    replace(root / "benches/logic/reset_tb.sv", "logic.reset_unknowns = %0d", "logic.reset_unknowns = %0d?")
-    result = run_bench(root, tmp_path / "run")
-    assert result.returncode != 0
-    assert figures(result.stdout) == {}
-
-
-def test_missing_testbench_output_fails(tmp_path):
-    root = copy_project(tmp_path / "copy")
-    replace(root / "benches/logic/encoder_tb.sv", '$display("logic.mismatches', '$write("logic.count')
+    replace(root / path, old, new)
     result = run_bench(root, tmp_path / "run")
     assert result.returncode != 0
     assert figures(result.stdout) == {}
