@@ -18,14 +18,28 @@ sim-ramp:
 sim-sine:
 	signoff sim $(CONFIG) sine --corner typical
 
-# every configuration in signoff/ is signed off; the verdict of each is kept, and any failure fails the target
+# every configuration in signoff/ is signed off, all of them side by side so that the slice's short runs
+# fill cores beside the converter's long ones; each log is printed when its run ends, and any failure fails
+# the target
+SIGNOFF_LOGS = build/signoff-logs
+
 test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	status=0; for config in signoff/*.toml; do \
+	rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	status=0; pids=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || { echo "$$config: signoff run failed"; status=1; }; \
 	done; exit $$status
 
 # review runs, outside ci

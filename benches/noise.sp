@@ -1,6 +1,7 @@
 pinzel noise: slice noise in the compare phase, across c3 at the release of s3, and of the latch
 
-.include fourteen_slices.spice
+.include other_slices.spice
+.include d_load.spice
 .param rhold=1e15
 .param cp1p=0.75 cp1n=0.75 cp2p=0.75 cp2n=0.75 clp=0.8 cln=0.8
 .param hp1p=0.75 hp1n=0.75 hp2p=0.75 hp2n=0.75
@@ -15,9 +16,9 @@ vph2b ph2b 0 dc 0 pulse({vdd} 0 2.0n 50p 50p 1.75n 4n)
 xinv1 ph1 ph1b vdd 0 sg13g2_inv_4
 xinv2 ph2 ph2b vdd 0 sg13g2_inv_4
 xphases vdd 0 ph1 ph2 s1b s2b s3b sin sref rst lclk pz_phases
-xothers vdd 0 vcmi vcml s1b s2b s3b sin sref rst lclk fourteen_slices
+xothers vdd 0 vcmi vcml s1b s2b s3b sin sref rst lclk other_slices count=14
 
-* input and taps, one slice's share of the 50 ohm source and the ladder's largest tap resistance
+* input and taps, one slice's share of the 50 ohm source and the ladder's resistance at the middle tap
 vdiff sdiff 0 dc 0 ac 1
 bip sinp 0 v = 0.25 + v(sdiff)/2
 bin sinn 0 v = 0.25 - v(sdiff)/2
@@ -26,11 +27,11 @@ rsn sinn inn 750
 vrdiff srdiff 0 dc 0 ac 1
 brp srp 0 v = 0.25 + v(srdiff)/2
 brn srn 0 v = 0.25 - v(srdiff)/2
-rrp srp rp 525
-rrn srn rn 525
+rrp srp rp 212.5
+rrn srn rn 212.5
 
 xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml s1b s2b s3b sin sref rst lclk d pz_slice
-xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
+xload d vdd 0 d_load
 
 * a second slice held as at the release of s3: s1 and s2 open, s3 and sin closed, latch in reset
 vhs1b hs1b 0 {vdd}

@@ -1,6 +1,7 @@
 pinzel offset: threshold of the middle slice, found from its own decisions in one transient
 
-.include fourteen_slices.spice
+.include other_slices.spice
+.include d_load.spice
 
 vdd vdd 0 {vdd}
 
@@ -12,7 +13,7 @@ vph2b ph2b 0 pulse({vdd} 0 2.0n 50p 50p 1.75n 4n)
 xinv1 ph1 ph1b vdd 0 sg13g2_inv_4
 xinv2 ph2 ph2b vdd 0 sg13g2_inv_4
 xphases vdd 0 ph1 ph2 s1b s2b s3b sin sref rst lclk pz_phases
-xothers vdd 0 vcmi vcml s1b s2b s3b sin sref rst lclk fourteen_slices
+xothers vdd 0 vcmi vcml s1b s2b s3b sin sref rst lclk other_slices count=14
 
 * input moved by the search, one slice's share of the converter's 50 ohm source
 vip sinp 0 dc 0.25
@@ -20,16 +21,16 @@ vin sinn 0 dc 0.25
 rsp sinp inp 750
 rsn sinn inn 750
 
-* middle slice, taps through the ladder's largest tap resistance
+* middle slice, taps through the ladder's resistance at the middle tap
 vrp srp 0 dc 0.25
 vrn srn 0 dc 0.25
-rrp srp rp 525
-rrn srn rn 525
+rrp srp rp 212.5
+rrn srn rn 212.5
 
 xslice vdd 0 inp inn rp rn vbn vbp vcmi vcml s1b s2b s3b sin sref rst lclk d pz_slice
 
-* flip-flop input as the decision's load, held in reset so the operating point has one solution
-xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
+* the register's d pin as the decision's load
+xload d vdd 0 d_load
 
 * the sr stage is bistable too, and with mismatch at slow_cold its operating point failed unless started low
 .nodeset v(d)=0 v(xslice.db)={vdd}
@@ -37,6 +38,10 @@ xff q qb 0 d 0 vdd 0 sg13g2_dfrbp_1
 * one slow_cold sample's first operating point diverged with every stepping method; 1 tohm on each node
 * settled it and leaks a picoampere, far below any current of the slice
 .option rshunt=1e12
+
+* klu and the 100 ps print step take about a fifth off the deck's time; the step itself is set by the
+* truncation error
+.option klu
 
 .control
 set num_threads=1
@@ -52,7 +57,7 @@ let period = 4e-9
 let tread = 5e-9
 let tlatch = 3.85e-9
 let common = 0.25
-set tstep = 10p
+set tstep = 100p
 set latchp = xslice.xlatch.op
 set latchn = xslice.xlatch.on
 .include sar.ctl

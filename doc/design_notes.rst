@@ -199,3 +199,37 @@ Encoder not co-simulated in the converter benches
 pz_encoder was run inside the ngspice transient through XSPICE d_cosim and Icarus on a copy of the sine deck cut to four conversions (``signoff sim`` at typical on a scratch configuration, 2026-12-23). Its codes matched the thermometer code of D1 to D15 two clock edges earlier in all four conversions, and the run took no measurably longer.
 
 Icarus's runtime runs once in an ngspice process, and every analysis restarts d_cosim, so a deck that holds the encoder can run only its transient. The sine bench runs an operating point and an AC analysis of the input network before its transient, for the ideal quantiser's delay, so it cannot hold the encoder as it stands. Other traps met: any XSPICE device sets trtol to 1 for the whole circuit unless xtrtol is set, and a d_cosim delay shorter than the largest time step stopped the converter run with "time reversal" errors. Not done. The sine bench's delay must first move to a run of its own.
+
+Solver options for the sign-off time
+------------------------------------
+
+The whole ``.ci/run`` of commit 9bb4d64 took 5551 s against the 45-minute aim, with the slowest ramp corner at 5344 s. Three changes were tried, each timed alone on the same machine with two or three runs beside it (2026-12-24).
+
+#. The lock lists the converter rows first, so the ramps start before the offset samples, and ``make test`` signs signoff/pinzel.toml and signoff/pz_slice.toml side by side.
+#. Each D is loaded by the two devices on the D pin of the kit's sg13g2_dfrbp_1 (benches/d_load.spice) in place of the whole flip-flop, which took 510 of the converter benches' transistor instances (2131 are left). A 12-conversion copy of the ramp deck at typical took 366 s against 443 s with the flip-flops, the three runs side by side. The offset deck also runs KLU with a 100 ps print step: two samples at typical took 72.9 s against 93.9 s, with the same 0.414 mV sigma.
+#. trtol 20 in the sign-off's options, with reltol kept at 1e-4. The same 12-conversion ramp copy took 297 s, 0.67 of the time with the flip-flops and trtol left at its default. The check was the decision deck at slow_cold on the extracted slice, run three times: with reltol 1e-5 as the reference, with reltol 1e-4, and with reltol 1e-4 and trtol 20. The latch input at LCLK of each of the eight cycles agreed with the reference within 0.029 mV with trtol 20 (within 0.084 mV with reltol 1e-4 alone), against the 0.3 mV allowed, and the run took 36.7 s against 43.8 s. The option is kept.
+
+The ramp remains the longest run, at about 25 s of simulation a conversion when run alone, and the four ramp corners with the sine, the agree searches and the overrange runs start together on eight cores. Most of the time is device evaluation of the fifteen extracted slices, each of which holds 132 MOS instances against 59 in its schematic, because every finger is extracted as a device of its own.
+
+Single-slice benches fed their taps through the first ladder's resistance
+-------------------------------------------------------------------------
+
+The offset, noise, decision and slice_analog benches fed each tap through 525 ohm, the middle tap's resistance with the first ladder's 125 ohm segments. With 50 ohm segments and the benches' 25 ohm reference feeds the middle tap sees 212.5 ohm, and taps 1 and 15 see 68.4 ohm (75 ohm to one reference and 775 ohm to the other). The first run of the three-slice decision bench, still at 525 ohm (``signoff sim`` at typical on a scratch configuration, 2026-12-24), decided two cases of the -175 mV slice wrongly at typical and four at fast_cold.
+
+Fix. Every single-slice bench now feeds the middle slice's taps through 212.5 ohm, and the decision bench feeds its end slices through 68.4 ohm. The same decision runs then decided every case right at typical and slow_hot.
+
+End slices decide wrongly at slow_cold and fast_cold
+----------------------------------------------------
+
+With the taps corrected, the decision bench (``signoff sim`` of a scratch copy at each corner, 2026-12-24, trtol 20) decides one case of the -175 mV slice wrongly at slow_cold and one at fast_cold, so decision_time has no figure there. At slow_cold the case is a +6.25 mV test after +300 mV, which reaches the latch with 0.7 mV at LCLK. At fast_cold it is the same case, 5.8 mV at the latch input, which the drawn latch decides low.
+
+Cause. Three parts add on the end slices. Without mismatch the end slices' thresholds sit inward of their taps, by 2.4 to 2.9 mV on the -175 mV slice and 0.2 to 2.3 mV on the +175 mV slice, against 0.3 to 1.4 mV on the middle one, so the shift grows with the threshold as a gain error of about 1.3% would; its source was not isolated (the input switches' charge, which depends on the input level, is the first suspect). Memory on the end slices reaches 6.0 mV at slow_cold after the 475 mV step and 2.9 mV at typical, against 1.7 mV on the middle slice, where the preamps' compare swing is not clamped. The drawn latch adds its own systematic offset from its row (doc/design_review.rst, third round). Not fixed. The redrawn slice and the slice's margins (a clamped swing, memory of 2 mV or less on the worst slice) are the fixes, and decision_time stays in signoff/pending until then.
+
+Sine reference delayed by the tracking path
+-------------------------------------------
+
+The sine bench takes its ideal quantiser's delay from an AC run of the tracking path as it stands just before S3 opens: a second top level of the deck, selected by a parameter and loaded by ``alterparam`` and ``reset`` between the converter's own AC run and its transient, holds the fifteen slices with S1 and S2 open, S3 and SIN closed, and the same input network. The phase generator has no static state with S1 and S2 open and S3 closed, so DC sources hold the timing nets there. Left to the switches' leakage, at least one preamp input sat 120 to 205 mV off VCMI at every corner, which moved the delay from 0.72 to 1.15 ns at typical. Each preamp input is therefore held on VCMI through a 1 H inductor, a short at the operating point and open at 60 MHz, and the deck writes no response if the middle slice's inputs are more than 1 mV off.
+
+At typical the input network's own delay is 0.245 ns and the whole path's 0.720 ns (0.278 and 0.645 ns at slow_hot, 0.309 and 0.916 ns at slow_cold, 0.217 and 0.690 ns at fast_cold). The whole sine bench at typical with the path delay gave no code errors and 9.24 mW (``signoff sim`` on a scratch configuration, 2026-12-24, 2294 s).
+
+Not resolved. The AC figure is a steady-state group delay, but S1 opens only 0.10 ns before S3 at typical, and from then on C1's far plate is frozen, so little of the input's later movement reaches C3. A time-domain check on a copy of the converter (a 40 mV/ns ramp of either sign, the middle slice's latch input at LCLK read against a static input; scratch decks, not kept) put the effective sampling instant 0.379 ns before S3's release, about S1's release plus the input network's delay. Against the same run's codes, read only as a diagnostic, conversions more than one code off appear once the reference is delayed by 0.75 ns, so the AC figure sits about 30 ps inside the edge of the error-free window. The bench keeps the AC measure, and signoff/pending lists the difference.

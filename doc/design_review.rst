@@ -102,8 +102,8 @@ The first whole converter was read as a review would read it, and then the revis
      - every bias output timed into 2% of its design value; VCMI and VCML replicas at 60 uA
      - startup bench 0.51, 0.64, 0.67 and 0.39 us
    * - 16: an empty crossing search passed
-     - an empty search is a wrong decision (benches/decision.ctl)
-     - tests/test_bench_control.py on tests/cases/decision_toy.sp: a missing crossing prints no t_decide_ns
+     - an empty search is a wrong decision (benches/decision.ctl at the time, now pinzel/decision.py)
+     - tests/test_bench_control.py on a toy deck at the time; now tests/test_decision.py: a latch that never resolves, or a decision that turns back, prints no t_decide_ns
    * - 17: release steps and SREF late; SIN charge on the latch input
      - one shared generator; SREF is the NAND of PH2 and not SIN, 0.04 to 0.08 ns after SIN opens; LCLK is an RC copy of SREF
      - SIN-width copy (``make review-sin-width``): 0.20 LSB at typical against 0.05 LSB; slow_cold did not complete. Open

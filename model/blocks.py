@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pinzel import decision as decision_bench
 from pinzel import measure
 from pinzel.noise import input_noise
 
@@ -20,12 +21,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LSB = 0.025
 INPUT_FREQUENCY = 60e6
+MIDDLE_SLICE = 8
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SETTING = re.compile(r"^let (\w+) = ")
 PROBE = re.compile(r"\bx\w*(?:\.\w+){2,}")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*Error\b.*$", re.MULTILINE)
-MEMORY = re.compile(r"memory at 200 mV: (\S+) (\S+) V, at 300 mV: (\S+) (\S+) V")
 PAIR_DEVICE = re.compile(r"^xinp\s.*\sw=(\S+)u\s+l=(\S+)u", re.MULTILINE)
 MISMATCH = re.compile(r"^\.param\s+sg13g2_lv_nmos_delvto_mm\s*=\s*(\S+)", re.MULTILINE)
 
@@ -162,26 +163,28 @@ def ladder(folder, setup):
 # comparator slice
 
 def decision(folder, setup):
-    """Gain at LCLK, memory after +/-200 and +/-300 mV, and the latch's regeneration."""
-    found, log = simulate("decision.sp", folder, setup)
+    """Gain at LCLK and memory of the middle slice, and the latch's regeneration."""
+    found, _ = simulate("decision.sp", folder, setup)
     where = folder / "run.log"
-    wrong, gain, tau_ps, register_ns = needed(
-        found, ["wrong_decisions", "gain_lclk", "tau_latch_ps", "lclk_to_register_ns"], where)
-    if wrong != 0:
-        raise SimulationError(f"{where}: {wrong:g} wrong decisions")
-    match = MEMORY.search(log)
-    if not match:
-        raise SimulationError(f"{where}: no memory line")
-    mem200n, mem200p, mem300n, mem300p = (float(value) for value in match.groups())
+    tau_ps, register_ns = needed(found, ["tau_latch_ps", "lclk_to_register_ns"], where)
+    try:
+        summary = decision_bench.analyse(folder)
+    except ValueError as error:
+        raise SimulationError(f"{folder}: {error}") from None
+    # the model takes the middle slice alone; the end slices' decisions are judged by the decision row
+    middle = summary["slices"][MIDDLE_SLICE]
+    if middle["wrong"] != 0:
+        raise SimulationError(f"{folder}: {middle['wrong']} wrong decisions on slice {MIDDLE_SLICE}")
+    if not middle["gain"] > 0:
+        raise SimulationError(f"{folder}: no gain at LCLK on slice {MIDDLE_SLICE}")
 
-    # each is half the change at the input between previous inputs of either sign, so it is the
-    # residue of a previous input of that size above the threshold
-    at200 = (mem200n + mem200p) / 2
-    at300 = (mem300n + mem300p) / 2
+    # the residue of each previous input, relative to the threshold, as a shift of the input
+    shifts = decision_bench.memory_shifts(middle)
+    inputs = sorted([*shifts, 0.0])
     return {
-        "gain_lclk": gain,
-        "memory_inputs": [-0.3, -0.2, 0.0, 0.2, 0.3],
-        "memory_shifts": [-at300, -at200, 0.0, at200, at300],
+        "gain_lclk": middle["gain"],
+        "memory_inputs": inputs,
+        "memory_shifts": [shifts.get(previous, 0.0) for previous in inputs],
         "tau_latch": tau_ps * 1e-12,
         "time_to_register": register_ns * 1e-9,
         "latch_decided": setup["vdd"] / 2,

@@ -38,7 +38,7 @@ def main(argv):
     right.plot(conversion, measure.ideal_codes(sine_vin), "s", color="0.7", markersize=5, label="ideal, delayed input")
     right.plot(conversion, sine_codes, ".", markersize=4, label="pz_adc")
     right.set(xlabel=f"conversion ({PERIOD * 1e9:g} ns each)", ylabel="code",
-              title=f"60 MHz sine, input delay {delay * 1e9:.3f} ns")
+              title=f"60 MHz sine, tracking path delay {delay * 1e9:.3f} ns")
     right.legend(loc="upper right", fontsize=7)
 
     for axes in (left, right):

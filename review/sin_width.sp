@@ -1,6 +1,6 @@
 pinzel review: transitions of slices 1 and 15 with the input switches as drawn and twice as wide
 
-.include ../benches/fourteen_slices.spice
+.include ../benches/other_slices.spice
 
 * search offsets from the nominal transitions, in uv so the control variables keep their digits
 .param drawn1=0 drawn15=0 wide1=0 wide15=0
@@ -23,7 +23,7 @@ rrefnb srefn refnb 25
 
 * slices 1 and 15 as drawn, on their own generator loaded by thirteen more slices and themselves
 xphasesa vdd 0 ph1 ph2 s1ba s2ba s3ba sina srefa rsta lclka pz_phases
-xothersa vdd 0 vcmi vcml s1ba s2ba s3ba sina srefa rsta lclka fourteen_slices
+xothersa vdd 0 vcmi vcml s1ba s2ba s3ba sina srefa rsta lclka other_slices count=14
 xladdera refpa refna ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ta15 0 pz_ladder
 vip1 sip1 0 {0.25 + (-0.175 + drawn1 * 1e-6) / 2}
 vin1 sin1 0 {0.25 - (-0.175 + drawn1 * 1e-6) / 2}
@@ -40,7 +40,7 @@ xff15 q15 qb15 0 d15 0 vdd 0 sg13g2_dfrbp_1
 
 * the same with both input switches doubled; the other thirteen slices keep their drawn switches
 xphasesb vdd 0 ph1 ph2 s1bb s2bb s3bb sinb srefb rstb lclkb pz_phases
-xothersb vdd 0 vcmi vcml s1bb s2bb s3bb sinb srefb rstb lclkb fourteen_slices
+xothersb vdd 0 vcmi vcml s1bb s2bb s3bb sinb srefb rstb lclkb other_slices count=14
 xladderb refpb refnb tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 0 pz_ladder
 vwp1 swp1 0 {0.25 + (-0.175 + wide1 * 1e-6) / 2}
 vwn1 swn1 0 {0.25 - (-0.175 + wide1 * 1e-6) / 2}

@@ -13,7 +13,12 @@ from model.blocks import figures as read_figures
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+@pytest.fixture(autouse=True)
+def ngspice():
+    # these checks cannot run without the simulator, and a check that cannot run fails
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
 
 
 def simulate(deck, tmp_path, **params):
@@ -109,36 +114,17 @@ def test_current_outside_a_quarter_of_design_prints_nothing(tmp_path, current):
     assert "iref_ua" not in simulate("running_toy.sp", tmp_path, iref=current)
 
 
-# decision timing and wrong decisions of the decision bench
+# latch regeneration of the decision bench
 
-def test_decision_known_timing(tmp_path):
-    figures = simulate("decision_toy.sp", tmp_path)
-    assert figures["wrong_decisions"] == 0
-    assert figures["t_decide_ns"] == pytest.approx(0.9, abs=0.005)
-    assert figures["sr_delay_ns"] == pytest.approx(0.3, abs=0.005)
-    assert figures["gain_lclk"] == pytest.approx(16, rel=1e-3)
-
-
-@pytest.mark.parametrize("cycle", ["dd0", "dd3"])
-def test_decision_slowest_opposite_cycle_in_either_place(tmp_path, cycle):
-    figures = simulate("decision_toy.sp", tmp_path, **{cycle: "1.2n"})
-    assert figures["t_decide_ns"] == pytest.approx(1.2, abs=0.005)
+@pytest.mark.parametrize("tau_ps", [50, 120])
+def test_regeneration_known_time_constant(tmp_path, tau_ps):
+    figures = simulate("regeneration_toy.sp", tmp_path, tau=f"{tau_ps}p")
+    assert figures["tau_latch_ps"] == pytest.approx(tau_ps, rel=0.01)
+    # lclk at 30.425 ns, the register's ph1 fall at 33.825 ns
+    assert figures["lclk_to_register_ns"] == pytest.approx(3.4, abs=0.005)
 
 
-@pytest.mark.parametrize("cycle", ["ds4", "ds7"])
-def test_decision_same_sign_cycle_adds_the_sr_delay(tmp_path, cycle):
-    figures = simulate("decision_toy.sp", tmp_path, **{cycle: "1.0n"})
-    assert figures["t_decide_ns"] == pytest.approx(1.3, abs=0.005)
-
-
-@pytest.mark.parametrize("cycle", ["miss1", "miss4"])
-def test_decision_latch_that_never_resolves_is_wrong(tmp_path, cycle):
-    figures = simulate("decision_toy.sp", tmp_path, **{cycle: 1})
-    assert figures["wrong_decisions"] >= 1
-    assert "t_decide_ns" not in figures
-
-
-def test_decision_missing_crossing_of_d_is_wrong(tmp_path):
-    figures = simulate("decision_toy.sp", tmp_path, dd2="5n")
-    assert figures["wrong_decisions"] >= 1
-    assert "t_decide_ns" not in figures
+def test_regeneration_of_the_wrong_sign_prints_nothing(tmp_path):
+    figures = simulate("regeneration_toy.sp", tmp_path, sign=-1)
+    assert "tau_latch_ps" not in figures
+    assert "lclk_to_register_ns" not in figures

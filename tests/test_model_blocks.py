@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model import agree, blocks
+from tests.test_decision import STAGE_GAINS, TRACKED, synthetic
 from tests.test_posts import write_columns
 
 TAPS = 0.25 + (np.arange(1, 16) - 8) * 0.0125
@@ -114,34 +115,56 @@ def test_ladder_fails_on_a_failed_measure(tmp_path, monkeypatch):
 
 # slice
 
-DECISION = """memory at 200 mV: 0.001 0.003 V, at 300 mV: -0.002 -0.004 V
-gain_lclk = 4.5
-wrong_decisions = 0
-tau_latch_ps = 80
-lclk_to_register_ns = 2.8
-"""
+REGENERATION = "tau_latch_ps = 80\nlclk_to_register_ns = 2.8\n"
+
+
+def fake_decision(monkeypatch, text=REGENERATION, **changes):
+    """The decision bench's run replaced by a log of text and synthetic waveform files."""
+    def simulate(deck, folder, setup, settings=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        synthetic(folder, **changes)
+        return blocks.figures(text), text
+    monkeypatch.setattr(blocks, "simulate", simulate)
 
 
 def test_decision_memory_gain_and_regeneration(tmp_path, monkeypatch):
-    fake_simulation(monkeypatch, DECISION)
+    # the middle slice's memory after each previous input: the mean of its two test signs
+    memory = {(8, 2): 1e-3, (8, 7): 3e-3, (8, 4): -1e-3, (8, 9): -2e-3, (8, 3): -0.5e-3, (8, 5): 4e-3,
+              (8, 8): 2e-3, (1, 9): 5e-3}
+    fake_decision(monkeypatch, memory=memory, stage_gains={8: {"gain_preamp2": 2.9}})
     params = blocks.decision(tmp_path / "decision", setup_in(tmp_path))
-    assert params["gain_lclk"] == 4.5
+    chain = np.prod(list(STAGE_GAINS.values())) * 2.9 / STAGE_GAINS["gain_preamp2"]
+    assert params["gain_lclk"] == pytest.approx(TRACKED * chain, rel=1e-6)
     assert params["memory_inputs"] == [-0.3, -0.2, 0.0, 0.2, 0.3]
-    assert params["memory_shifts"] == pytest.approx([0.003, -0.002, 0.0, 0.002, -0.003])
+    assert params["memory_shifts"] == pytest.approx([3e-3, -0.25e-3, 0.0, 2e-3, -1.5e-3], abs=1e-9)
     assert params["tau_latch"] == pytest.approx(80e-12)
     assert params["time_to_register"] == pytest.approx(2.8e-9)
     assert params["latch_decided"] == pytest.approx(0.6)
 
 
-def test_decision_with_a_wrong_decision_fails(tmp_path, monkeypatch):
-    fake_simulation(monkeypatch, DECISION.replace("wrong_decisions = 0", "wrong_decisions = 2"))
-    with pytest.raises(blocks.SimulationError, match="2 wrong decisions"):
+def test_decision_with_a_wrong_decision_of_the_middle_slice_fails(tmp_path, monkeypatch):
+    fake_decision(monkeypatch, flipped=[(8, 9)])
+    with pytest.raises(blocks.SimulationError, match="wrong decisions on slice 8"):
         blocks.decision(tmp_path / "decision", setup_in(tmp_path))
 
 
-def test_decision_without_memory_line_fails(tmp_path, monkeypatch):
-    fake_simulation(monkeypatch, DECISION.replace("memory at", "memory near"))
-    with pytest.raises(blocks.SimulationError, match="no memory line"):
+def test_decision_takes_the_middle_slice_whatever_an_end_slice_decides(tmp_path, monkeypatch):
+    fake_decision(monkeypatch, flipped=[(15, 9)])
+    assert blocks.decision(tmp_path / "decision", setup_in(tmp_path))["gain_lclk"] > 0
+
+
+def test_decision_without_its_waveforms_fails(tmp_path, monkeypatch):
+    def simulate(deck, folder, setup, settings=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        return blocks.figures(REGENERATION), REGENERATION
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    with pytest.raises(blocks.SimulationError, match="decision.dat"):
+        blocks.decision(tmp_path / "decision", setup_in(tmp_path))
+
+
+def test_decision_without_regeneration_fails(tmp_path, monkeypatch):
+    fake_decision(monkeypatch, text="tau_latch_ps = 80\n")
+    with pytest.raises(blocks.SimulationError, match="lclk_to_register_ns"):
         blocks.decision(tmp_path / "decision", setup_in(tmp_path))
 
 

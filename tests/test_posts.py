@@ -145,7 +145,8 @@ def test_ramp_undecided_output_fails(tmp_path, monkeypatch, capsys):
 
 # sine
 
-DELAY = 0.3e-9
+DELAY = 0.7e-9
+INPUT_DELAY = 0.25e-9
 AMPLITUDE = 0.19
 S3_RELEASE = 2.157e-9
 DRAWN = {"i(vdd)": 1.0e-3, "i(vclk)": 0.2e-3, "i(vrefp)": 0.1e-3, "i(vrefn)": -0.1e-3, "i(bip)": 0.0, "i(bin)": 0.0}
@@ -165,7 +166,12 @@ def s3_gate(time, release):
     return VDD * np.clip((phase - release) / edge + 0.5, 0, 1) * np.clip((3.95e-9 - phase) / edge, 0, 1)
 
 
-def write_sine(folder, delay=DELAY, drawn=DRAWN, ac_delay=DELAY, release=S3_RELEASE):
+def ac_response(delay):
+    frequency = np.logspace(7, 9, 101)
+    return {"frequency": frequency, "across": -8.6 * np.exp(-2j * math.pi * frequency * delay)}
+
+
+def write_sine(folder, delay=DELAY, drawn=DRAWN, input_delay=INPUT_DELAY, path_delay=DELAY, release=S3_RELEASE):
     def delayed(time):
         return sine_input(time - delay)
 
@@ -180,15 +186,15 @@ def write_sine(folder, delay=DELAY, drawn=DRAWN, ac_delay=DELAY, release=S3_RELE
         columns[name] = np.full_like(columns["time"], level)
     write_columns(folder / "sine.dat", columns)
 
-    frequency = np.logspace(7, 9, 101)
-    write_columns(folder / "input_ac.dat", {"frequency": frequency,
-                                             "across": np.exp(-2j * math.pi * frequency * ac_delay)})
+    write_columns(folder / "input_ac.dat", ac_response(input_delay))
+    write_columns(folder / "path_ac.dat", ac_response(path_delay))
 
 
 def test_sine_known_delay_power_and_clean_stream(tmp_path, monkeypatch, capsys):
     write_sine(tmp_path)
     result = run(sine, tmp_path, monkeypatch, capsys)
-    assert result["input_delay_ns"] == pytest.approx(0.3, rel=0.01)
+    assert result["input_delay_ns"] == pytest.approx(0.25, rel=0.01)
+    assert result["path_delay_ns"] == pytest.approx(0.7, rel=0.01)
     assert result["sample_instant_ns"] == pytest.approx(2.157, abs=0.002)
     assert result["code_errors"] == 0
     assert result["power_mw"] == pytest.approx(POWER_MW, rel=0.01)
@@ -239,11 +245,51 @@ def test_sine_reversed_supply_current_reads_negative_power(tmp_path, monkeypatch
     assert result["power_mw"] == pytest.approx(-POWER_MW, rel=0.01)
 
 
-@pytest.mark.parametrize("ac_delay", [0.1e-9, 0.6e-9])
-def test_sine_delay_is_read_from_the_ac_run(tmp_path, monkeypatch, capsys, ac_delay):
-    write_sine(tmp_path, ac_delay=ac_delay)
+@pytest.mark.parametrize("input_delay, path_delay", [(0.1e-9, 0.9e-9), (0.9e-9, 0.1e-9)])
+def test_sine_delays_are_read_from_their_own_ac_runs(tmp_path, monkeypatch, capsys, input_delay, path_delay):
+    write_sine(tmp_path, delay=path_delay, input_delay=input_delay, path_delay=path_delay)
     result = run(sine, tmp_path, monkeypatch, capsys)
-    assert result["input_delay_ns"] == pytest.approx(ac_delay * 1e9, rel=0.01)
+    assert result["input_delay_ns"] == pytest.approx(input_delay * 1e9, rel=0.01)
+    assert result["path_delay_ns"] == pytest.approx(path_delay * 1e9, rel=0.01)
+    assert result["code_errors"] == 0
+
+
+def test_sine_quantiser_takes_the_source_one_path_delay_before_the_release(tmp_path):
+    starts = (sine.WARMUP + np.arange(sine.CONVERSIONS)) * PERIOD
+    shifts = (-DELAY, DELAY, -INPUT_DELAY)
+    ideal = {shift: measure.ideal_codes(sine_input(starts + S3_RELEASE + shift)) for shift in shifts}
+    # the source after the release, or the input network's delay alone, would put conversions more than one code off
+    assert np.max(np.abs(ideal[DELAY] - ideal[-DELAY])) > 1
+    assert np.max(np.abs(ideal[-INPUT_DELAY] - ideal[-DELAY])) > 1
+    write_sine(tmp_path)
+    _, delay, vin, codes = sine.conversions(tmp_path)
+    assert delay == pytest.approx(DELAY, rel=0.01)
+    np.testing.assert_allclose(vin, sine_input(starts + S3_RELEASE - DELAY), atol=1e-3)
+    assert measure.code_errors(codes, vin, LSB) == 0
+
+
+def garble_line(path, index):
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("name, index, match", [("path_ac.dat", 40, "path_ac.dat, line 41: non-numeric"),
+                                               ("sine.dat", 10, "line 11: non-numeric")])
+def test_sine_garbled_file_fails(tmp_path, monkeypatch, capsys, name, index, match):
+    write_sine(tmp_path)
+    garble_line(tmp_path / name, index)
+    with pytest.raises(ValueError, match=match):
+        run(sine, tmp_path, monkeypatch, capsys)
+
+
+def test_sine_path_response_without_phase_fails(tmp_path, monkeypatch, capsys):
+    write_sine(tmp_path)
+    response = ac_response(DELAY)
+    magnitude = {"frequency": response["frequency"], "across": np.abs(response["across"])}
+    write_columns(tmp_path / "path_ac.dat", magnitude)
+    with pytest.raises(ValueError, match="path_ac.dat: 'across' has one column"):
+        run(sine, tmp_path, monkeypatch, capsys)
 
 
 def test_sine_counts_a_sparkle(tmp_path, monkeypatch, capsys):
@@ -264,16 +310,6 @@ def test_sine_counts_a_sparkle(tmp_path, monkeypatch, capsys):
     columns_path.write_text("\n".join([text[0]] + [" ".join(f"{v:.9e}" for v in row) for row in rows]) + "\n")
     result = run(sine, tmp_path, monkeypatch, capsys)
     assert result["code_errors"] == 1
-
-
-def test_sine_garbled_row_fails(tmp_path, monkeypatch, capsys):
-    write_sine(tmp_path)
-    path = tmp_path / "sine.dat"
-    lines = path.read_text().splitlines()
-    lines[10] = lines[10].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ValueError, match="line 11: non-numeric"):
-        run(sine, tmp_path, monkeypatch, capsys)
 
 
 def test_sine_missing_supply_current_fails(tmp_path, monkeypatch, capsys):
@@ -353,7 +389,7 @@ def test_noise_zero_gain_fails(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("module, writer, name", [
-    (sine, write_sine, "input_ac.dat"), (sine, write_sine, "sine.dat"),
+    (sine, write_sine, "input_ac.dat"), (sine, write_sine, "path_ac.dat"), (sine, write_sine, "sine.dat"),
     (noise, write_noise, "compare_gain.dat"), (noise, write_noise, "hold_noise.dat"),
     (noise, write_noise, "latch_noise.dat"), (noise, write_noise, "compare_noise.dat")])
 def test_missing_run_file_fails(tmp_path, monkeypatch, capsys, module, writer, name):
