@@ -29,12 +29,14 @@ let late = 0
 
 save v(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 let tpause = tread
-stop when time = $&tpause
+* each pause is the first step past its instant: with a 100 ps step, a pause written as time = instant
+* was once passed over and the run went on to its end, so a pause far from its instant voids the run
+stop when time > $&tpause
 tran 100p $tstop
 let k = 0
 while k lt conversions
   let now = length(time) - 1
-  if time[now] lt tpause - period / 10
+  if (time[now] lt tpause - period / 10) or (time[now] gt tpause + period / 10)
     let late = late + 1
   end
   let supply = v(vdd)[now]
@@ -87,7 +89,7 @@ while k lt conversions
   let tpause = k * period + tread
   delete all
   if k lt conversions
-    stop when time = $&tpause
+    stop when time > $&tpause
   end
   resume
 end

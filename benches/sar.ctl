@@ -22,7 +22,9 @@ let vn = common - vnext / 2
 alter vip dc = $&vp
 alter vin dc = $&vn
 let tpause = tread
-stop when time = $&tpause
+* each pause is the first step past its instant: with a 100 ps step, a pause written as time = instant
+* was once passed over and the run went on to its end, so a pause far from its instant voids the run
+stop when time > $&tpause
 tran $tstep $tstop
 let k = 0
 while k lt conversions - 1
@@ -46,7 +48,7 @@ while k lt conversions - 1
   if (abs(latch) lt 1e-3) and (min(lp, ln) ge supply / 2)
     let decided = 0
   end
-  if time[last] lt tpause - period / 10
+  if (time[last] lt tpause - period / 10) or (time[last] gt tpause + period / 10)
     let valid = 0
   end
 
@@ -102,7 +104,7 @@ while k lt conversions - 1
   let tpause = kn * period + tread
   delete all
   if kn lt conversions - 1
-    stop when time = $&tpause
+    stop when time > $&tpause
   end
   resume
   let k = k + 1

@@ -211,6 +211,8 @@ The whole ``.ci/run`` of commit 9bb4d64 took 5551 s against the 45-minute aim, w
 
 The ramp remains the longest run, at about 25 s of simulation a conversion when run alone, and the four ramp corners with the sine, the agree searches and the overrange runs start together on eight cores. Most of the time is device evaluation of the fifteen extracted slices, each of which holds 132 MOS instances against 59 in its schematic, because every finger is extracted as a device of its own.
 
+Result. With all three, ``.ci/run`` on a fresh clone of commit d5b2e8c took 3852 s against 5551 s, with the fast_cold ramp the longest run at 3454 s and the four ramps 12816 s together. The 45-minute aim is missed and stays in signoff/pending with the bench times. The remaining lever is the extracted slice's device count, which was not tried.
+
 Single-slice benches fed their taps through the first ladder's resistance
 -------------------------------------------------------------------------
 
@@ -233,3 +235,12 @@ The sine bench takes its ideal quantiser's delay from an AC run of the tracking 
 At typical the input network's own delay is 0.245 ns and the whole path's 0.720 ns (0.278 and 0.645 ns at slow_hot, 0.309 and 0.916 ns at slow_cold, 0.217 and 0.690 ns at fast_cold). The whole sine bench at typical with the path delay gave no code errors and 9.24 mW (``signoff sim`` on a scratch configuration, 2026-12-24, 2294 s).
 
 Not resolved. The AC figure is a steady-state group delay, but S1 opens only 0.10 ns before S3 at typical, and from then on C1's far plate is frozen, so little of the input's later movement reaches C3. A time-domain check on a copy of the converter (a 40 mV/ns ramp of either sign, the middle slice's latch input at LCLK read against a static input; scratch decks, not kept) put the effective sampling instant 0.379 ns before S3's release, about S1's release plus the input network's delay. Against the same run's codes, read only as a diagnostic, conversions more than one code off appear once the reference is delayed by 0.75 ns, so the AC figure sits about 30 ps inside the edge of the error-free window. The bench keeps the AC measure, and signoff/pending lists the difference.
+
+Offset search pause passed over with a 100 ps step
+--------------------------------------------------
+
+In the ``.ci/run`` of commit d5b2e8c, the first with a 100 ps print step in the offset deck, sample 10 at slow_cold read a gain of 0.14 at LCLK, and its estimate of the offset without autozero was -183 mV, which took that corner's estimate to 39.0 mV sigma. Its residual was right. The same sample with a 10 ps print step read a gain of 7.2 and the same residual (``signoff sim`` of scratch copies, 10 samples at slow_cold).
+
+Cause. The search pauses the transient in each conversion with ``stop when time = instant`` to move the input. With the 100 ps step the pause before the last conversion was passed over, the run went on to its end, and the last input step was never applied, so both gain conversions saw the same input. The search only checked for a pause that came early.
+
+Fix. The offset and agree searches pause with ``stop when time > instant``, the first step past it, and a pause more than a tenth of a period from its instant voids the sample (offset) or the run (agree), as an early one already did.

@@ -180,3 +180,63 @@ Each block's shortest bench was run with ``make crossings`` at the three crossin
      - 4 wrong conversions, 0.081 LSB
 
 The startup bench was not in the second run. On the extracted slice the decision fails at both crossings with a passive corner opposite to the devices: with fast passives the latch clock comes early and the gain at LCLK is 2.6, and with slow passives at the fast cold corner a positive test after a negative previous input reached the latch with 4.3 mV instead of the 27 mV after a positive one, through 4.6 mV of memory and the slice's systematic offset. The overrange errors are those of the sign-off corners. At the two hot crossings with a low rppd the constant-gm current is 46% and 50% above its typical value, which the bias benches' running window of 25% reads as a dead bias; the bias itself runs, and the window or the bias's spread must change. All of these are listed in signoff/pending.
+
+Third round
+-----------
+
+The converter with the drawn and extracted slice was reviewed a third time, and a reviewer who had no part in the revision then read the revised plan. Findings 25 to 40 are below. The benches that see the end slices, the tracking path's delay and the sign-off time were built first, with no change to any circuit. The symmetric redrawing of the slice (findings 30, 31 and 37) and the slice's margins at every corner and crossing (findings 25 to 28, 36, 39 and 40) come next, in that order, and the rows that wait for them say so. Unless a row says otherwise, its figures are from ``.ci/run`` on a fresh clone of commit d5b2e8c on 2026-12-24, at typical, slow_hot, slow_cold and fast_cold in that order. The crossing figures are from ``signoff sim review/review.toml`` of the decision, loop and overrange benches at the three crossings on the same commit's benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Fix, or where it is fixed
+     - Test or run, and result
+   * - 25: coupling dividers keep 0.35 of the signal; stages at a gain of 4.5 to 5 settle only part way by LCLK
+     - the slice's margins (next but one); the decision bench now prints each factor of the worst slice
+     - decision bench, worst slice: dividers C1, C2, C3 of 0.756, 0.610 and 0.786 (0.362 together) at typical; preamp gains A from 3.32 at slow_hot to 4.77 at slow_cold; settled fractions 0.77 to 0.98 for preamp 1 and 0.57 to 0.95 for preamp 2; the product of the factors is within 4% of the gain at LCLK at every corner. Open
+   * - 26: LCLK does not track the preamps
+     - the slice's margins
+     - crossings: at ss, 1.08 V, 105 C with rppd and MIM at bcs the gain at LCLK is 2.38 on the worst slice and 4 cases are wrong; at ff, 1.08 V, 105 C, 1.11 ns with a gain of 3.24. Open
+   * - 27: the load current is the difference of two mirrors; the constant-gm current spreads twice
+     - the slice's margins
+     - decision bench: preamp gains A from 3.3 at slow_hot to 4.8 at slow_cold, and 2.6 at ss, 1.08 V, 105 C with bcs passives. Open
+   * - 28: memory is the small difference of two large residues
+     - the slice's margins (clamped swing)
+     - decision bench, worst of three slices: 2.91, 1.69, 6.03 and 2.21 mV; 7.8 mV at ff, 1.32 V, 0 C with wcs passives. Open, in signoff/pending
+   * - 29: decision and memory measured on the middle slice only
+     - benches/decision.sp holds slices at 0, +175 and -175 mV, each tested at +/-6.25 mV after absolute previous inputs of +/-200 and +/-300 mV and after a baseline cycle at its own threshold; the worst of the three is printed
+     - decision bench: every case right at typical (1.19 ns) and slow_hot (1.72 ns); the -175 mV slice decides one case wrongly at slow_cold and one at fast_cold, so decision_time has no figure there and stands in signoff/pending, with the S3 fault that can no longer turn it from passing to failing. The end slices' thresholds sit 2.4 to 2.9 mV inward without mismatch
+   * - 30: systematic offset from the latch row
+     - the symmetric redrawing (next)
+     - not rerun; the decision bench's middle slice sits 0.3 to 1.4 mV off its tap without mismatch. Open
+   * - 31: the layout script is a general channel router
+     - the symmetric redrawing (next)
+     - none yet. Open
+   * - 32: CI time
+     - the lock's converter rows first; both configurations signed side by side in ``make test``; each D loaded by the kit flip-flop's D-pin devices only; trtol 20 after a check against reltol 1e-5; the offset deck with KLU and a 100 ps print step
+     - trtol 20 left every latch input at LCLK within 0.029 mV of reltol 1e-5 on the extracted slice at slow_cold; a 12-conversion ramp copy took 0.67 of its former time; ``.ci/run`` took 3852 s on 8 cores against 5551 s before, with the fast_cold ramp the longest run at 3454 s, so the 45-minute aim is missed. Open, in signoff/pending with the bench times
+   * - 33: the sine reference omits the preamps' delay
+     - the quantiser's delay from an AC run of the whole tracking path before S3 opens, printed beside the input network's own
+     - sine bench at typical: input network 0.245 ns, whole path 0.720 ns, 0 code errors. A time-domain check on a copy of the converter put the effective instant 0.379 ns before S3's release, so the AC figure sits at the edge of the error-free window; listed in signoff/pending
+   * - 34: the 25 ohm reference feeds give a gain error of 5.9%
+     - the model takes its thresholds from the converter's ladder with the benches' feeds; the datasheet states full scale against the reference impedance
+     - model bench: a step of 23.65 mV at the slow corners (gain error -5.4%), stated in the datasheet (``.ci/run`` of commit a969808)
+   * - 35: smaller bench faults
+     - D timed at its last crossing in benches/slice_analog.sp and in the decision bench; the bench-control tests fail where ngspice is missing; the README marks DNL and INL as limited by the ramp's step; pending rows restated
+     - slice_analog in signoff/pz_slice.toml: 1.01, 1.63 and 0.71 ns at typical, slow_hot and fast_cold, every decision right ns; tests/test_bench_control.py run with ngspice off PATH gave 33 errors and no pass; tests/test_decision.py times a decision that starts the wrong way at its last crossing
+   * - 36: the revised gain budget contradicted itself
+     - A of 3.0 to 3.5, divider product 0.6 or more, settled fraction 0.9 or more, in the slice's margins
+     - decision bench prints each factor (row 25). Open
+   * - 37: order of work
+     - the slice is redrawn before its margins are closed
+     - no circuit was changed in this round
+   * - 38: the memory case and its reading
+     - absolute previous inputs on all three slices, each case less a baseline cycle at the slice's own threshold, over the gain at LCLK, the worst printed
+     - tests/test_decision.py: synthetic memory of either sign and size read back as the worst with it in the first and in the last slice and case
+   * - 39: a bias design value from the bias's own devices
+     - the slice's margins (the design value from the typed resistor, scaled by the bench's own probes)
+     - crossings: the loop bench still prints no figure at the two hot crossings (14.6 and 15.0 uA against 10 uA +/- 25%). Open
+   * - 40: the crossing gate ran the middle slice only; stage gain undefined
+     - A is the settled gain with LCLK held low, from a second transient of the decision bench; the slice configuration's row moves to the decision bench at seven corners in the slice's margins
+     - decision bench prints A for the worst slice (row 25); signoff/pz_slice.toml still runs slice_analog. Open

@@ -21,7 +21,7 @@ def search(first, last, setup):
     where = folder / "run.log"
     late, unsettled = blocks.needed(found, ["late_pauses", "unsettled_decisions"], where)
     if late != 0:
-        raise blocks.SimulationError(f"{where}: the transient stopped short of {late:g} pauses")
+        raise blocks.SimulationError(f"{where}: the transient paused away from its instant {late:g} times")
     return blocks.needed(found, [f"level_{j}" for j in range(first, last + 1)], where), unsettled
 
 

@@ -214,10 +214,10 @@ def test_agree_search_without_a_level_fails(tmp_path, monkeypatch):
         agree.search(6, 7, setup_in(tmp_path))
 
 
-def test_agree_search_stopped_short_fails(tmp_path, monkeypatch):
+def test_agree_search_paused_away_from_its_instant_fails(tmp_path, monkeypatch):
     text = "level_6 = -0.05\nlevel_7 = -0.025\nlate_pauses = 3\nunsettled_decisions = 0\n"
     fake_simulation(monkeypatch, text)
-    with pytest.raises(blocks.SimulationError, match="3 pauses"):
+    with pytest.raises(blocks.SimulationError, match="paused away from its instant 3 times"):
         agree.search(6, 7, setup_in(tmp_path))
 
 
