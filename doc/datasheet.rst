@@ -102,7 +102,7 @@ Characteristics
 
 The figures below come from one whole sign-off, ``.ci/run`` on a fresh clone of commit a969808 on 2026-12-23, which ended in SIGNOFF PASS on both configurations. A second ``.ci/run``, on commit 9bb4d64 with the same benches and cells, printed the same figures. Rows marked extracted were simulated with the drawn comparator slice extracted by Magic (capacitance only), in every slice of the converter where the bench holds fifteen; the ladder, pz_kick, the bias and the phase generator are schematics with estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders hold the extracted slice. Rows marked model come from the behavioural model, whose parameters were taken from block runs at the same corner in the same sign-off, the extracted slice among them. The residual offset is the sigma of 24 fixed-seed mismatch samples of one slice at each corner, and the offset without autozero is an estimate from the same samples, from the offsets stored on C2 and C3 and the stage gains at LCLK. Noise is an estimate from .noise and the kT/C of the coupling capacitors, because ngspice has no periodic noise analysis.
 
-A later sign-off, ``.ci/run`` on a fresh clone of commit d5b2e8c on 2026-12-24, holds three comparators in its decision bench, at thresholds 0 and +/-175 mV. There the comparator at -175 mV decides one case wrongly at slow_cold and one at fast_cold, so decision_time is open, and its memory and gain figures are those of the worst of the three comparators (README.md holds that run's table). Its other rows are met, and differ from the figures below by at most 0.16 mV in residual offset, 0.05 LSB in DNL and INL and 0.02 dB in SNDR. Its estimate of the offset without autozero at slow_cold is spoilt by one sample whose gain read at LCLK was 0.14.
+A later sign-off, ``.ci/run`` on a fresh clone of commit a1f5f07 on 2026-12-24, holds three comparators in its decision bench, at thresholds 0 and +/-175 mV. There the comparator at -175 mV decides one case wrongly at slow_cold and one at fast_cold, so decision_time is open, and its memory and gain figures are those of the worst of the three comparators (README.md holds that run's table). Its other rows are met, and differ from the figures below by at most 0.16 mV in residual offset, 0.05 LSB in DNL and INL and 0.02 dB in SNDR.
 
 .. list-table::
    :header-rows: 1

@@ -211,7 +211,7 @@ The whole ``.ci/run`` of commit 9bb4d64 took 5551 s against the 45-minute aim, w
 
 The ramp remains the longest run, at about 25 s of simulation a conversion when run alone, and the four ramp corners with the sine, the agree searches and the overrange runs start together on eight cores. Most of the time is device evaluation of the fifteen extracted slices, each of which holds 132 MOS instances against 59 in its schematic, because every finger is extracted as a device of its own.
 
-Result. With all three, ``.ci/run`` on a fresh clone of commit d5b2e8c took 3852 s against 5551 s, with the fast_cold ramp the longest run at 3454 s and the four ramps 12816 s together. The 45-minute aim is missed and stays in signoff/pending with the bench times. The remaining lever is the extracted slice's device count, which was not tried.
+Result. With all three, ``.ci/run`` on a fresh clone of commit d5b2e8c took 3852 s against 5551 s, with the fast_cold ramp the longest run at 3454 s and the four ramps 12816 s together. The run of commit a1f5f07, with the same benches but for the offset and agree searches' pauses, took 4107 s, its fast_cold ramp 3647 s. The 45-minute aim is missed and stays in signoff/pending with the bench times. The remaining lever is the extracted slice's device count, which was not tried.
 
 Single-slice benches fed their taps through the first ladder's resistance
 -------------------------------------------------------------------------
@@ -243,4 +243,4 @@ In the ``.ci/run`` of commit d5b2e8c, the first with a 100 ps print step in the 
 
 Cause. The search pauses the transient in each conversion with ``stop when time = instant`` to move the input. With the 100 ps step the pause before the last conversion was passed over, the run went on to its end, and the last input step was never applied, so both gain conversions saw the same input. The search only checked for a pause that came early.
 
-Fix. The offset and agree searches pause with ``stop when time > instant``, the first step past it, and a pause more than a tenth of a period from its instant voids the sample (offset) or the run (agree), as an early one already did.
+Fix. The offset and agree searches pause with ``stop when time > instant``, the first step past it, and a pause more than a tenth of a period from its instant voids the sample (offset) or the run (agree), as an early one already did. In the ``.ci/run`` of commit a1f5f07 every one of the 96 offset samples read a gain of 3.19 or more at LCLK, slow_cold's estimate was 9.3 mV, and the agree bench's levels were unchanged.

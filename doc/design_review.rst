@@ -184,7 +184,7 @@ The startup bench was not in the second run. On the extracted slice the decision
 Third round
 -----------
 
-The converter with the drawn and extracted slice was reviewed a third time, and a reviewer who had no part in the revision then read the revised plan. Findings 25 to 40 are below. The benches that see the end slices, the tracking path's delay and the sign-off time were built first, with no change to any circuit. The symmetric redrawing of the slice (findings 30, 31 and 37) and the slice's margins at every corner and crossing (findings 25 to 28, 36, 39 and 40) come next, in that order, and the rows that wait for them say so. Unless a row says otherwise, its figures are from ``.ci/run`` on a fresh clone of commit d5b2e8c on 2026-12-24, at typical, slow_hot, slow_cold and fast_cold in that order. The crossing figures are from ``signoff sim review/review.toml`` of the decision, loop and overrange benches at the three crossings on the same commit's benches.
+The converter with the drawn and extracted slice was reviewed a third time, and a reviewer who had no part in the revision then read the revised plan. Findings 25 to 40 are below. The benches that see the end slices, the tracking path's delay and the sign-off time were built first, with no change to any circuit. The symmetric redrawing of the slice (findings 30, 31 and 37) and the slice's margins at every corner and crossing (findings 25 to 28, 36, 39 and 40) come next, in that order, and the rows that wait for them say so. Unless a row says otherwise, its figures are from ``.ci/run`` on a fresh clone of commit a1f5f07 on 2026-12-24, at typical, slow_hot, slow_cold and fast_cold in that order. The crossing figures are from ``signoff sim review/review.toml`` of the decision, loop and overrange benches at the three crossings on the same commit's benches.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ The converter with the drawn and extracted slice was reviewed a third time, and 
      - none yet. Open
    * - 32: CI time
      - the lock's converter rows first; both configurations signed side by side in ``make test``; each D loaded by the kit flip-flop's D-pin devices only; trtol 20 after a check against reltol 1e-5; the offset deck with KLU and a 100 ps print step
-     - trtol 20 left every latch input at LCLK within 0.029 mV of reltol 1e-5 on the extracted slice at slow_cold; a 12-conversion ramp copy took 0.67 of its former time; ``.ci/run`` took 3852 s on 8 cores against 5551 s before, with the fast_cold ramp the longest run at 3454 s, so the 45-minute aim is missed. Open, in signoff/pending with the bench times
+     - trtol 20 left every latch input at LCLK within 0.029 mV of reltol 1e-5 on the extracted slice at slow_cold; a 12-conversion ramp copy took 0.67 of its former time; ``.ci/run`` took 4107 s on 8 cores (3852 s on commit d5b2e8c) against 5551 s before, with the fast_cold ramp the longest run at 3647 s, so the 45-minute aim is missed. Open, in signoff/pending with the bench times
    * - 33: the sine reference omits the preamps' delay
      - the quantiser's delay from an AC run of the whole tracking path before S3 opens, printed beside the input network's own
      - sine bench at typical: input network 0.245 ns, whole path 0.720 ns, 0 code errors. A time-domain check on a copy of the converter put the effective instant 0.379 ns before S3's release, so the AC figure sits at the edge of the error-free window; listed in signoff/pending

@@ -35,13 +35,13 @@ pz_encoder registers D1 to D15 at PH1 fall, corrects bubbles by a three-input ma
 
 ## Results
 
-The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit d5b2e8c on 2026-12-24, which took 3852 s and ended in SIGNOFF OPEN on signoff/pinzel.toml (decision_time and the S3 fault are open, both in signoff/pending) and SIGNOFF PASS on signoff/pz_slice.toml. Every slice row is judged on the drawn slice, extracted by Magic (C only), and the converter benches hold fifteen extracted slices. The ladder, pz_kick, the bias and the phase generator are schematics with their estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders' cells.spice hold the Magic-extracted slice. The sndr rows are the model's, with parameters from block runs at the same corner in the same sign-off, and model_agreement compares the model with the extracted converter. Offset is the sigma of 24 fixed-seed samples at each corner. An empty cell is a corner at which the row is not set.
+The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of commit a1f5f07 on 2026-12-24, which took 4107 s and ended in SIGNOFF OPEN on signoff/pinzel.toml (decision_time and the S3 fault are open, both in signoff/pending) and SIGNOFF PASS on signoff/pz_slice.toml. Every slice row is judged on the drawn slice, extracted by Magic (C only), and the converter benches hold fifteen extracted slices. The ladder, pz_kick, the bias and the phase generator are schematics with their estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders' cells.spice hold the Magic-extracted slice. The sndr rows are the model's, with parameters from block runs at the same corner in the same sign-off, and model_agreement compares the model with the extracted converter. Offset is the sigma of 24 fixed-seed samples at each corner. An empty cell is a corner at which the row is not set.
 
 | Row | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
-| offset_residual | 1.13 mV | 1.63 mV | 2.10 mV | 1.36 mV | 2.5 mV |
-| offset_residual_stretch | 1.13 mV | 1.63 mV | 2.10 mV | 1.36 mV | 1.5 mV, missed at two corners |
-| offset_without_autozero, estimate | 12.0 mV | 8.7 mV | 39.0 mV | 15.8 mV | printed |
+| offset_residual | 1.13 mV | 1.63 mV | 2.10 mV | 1.38 mV | 2.5 mV |
+| offset_residual_stretch | 1.13 mV | 1.63 mV | 2.10 mV | 1.38 mV | 1.5 mV, missed at two corners |
+| offset_without_autozero, estimate | 12.0 mV | 8.7 mV | 9.3 mV | 15.9 mV | printed |
 | noise_input, estimate | 0.56 mV | 0.68 mV | 0.48 mV | 0.58 mV | 1.5 mV |
 | decision_time | 1.19 ns | 1.72 ns | no figure | no figure | 2.0 ns, open |
 | dnl | 0.07 LSB | 0.08 LSB | 0.07 LSB | 0.07 LSB | 0.5 LSB |
@@ -63,9 +63,9 @@ The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of
 | overrange_code_errors (project row) | 0 | 0 | 0 | 0 | 0 |
 | ladder_kick (project row) | 0.038 LSB | 0.008 LSB | 0.034 LSB | 0.049 LSB | 0.1 LSB |
 
-The logic and flow rows have no process corner; the flow times its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate in one run and the row holds the worse of the two. DNL and INL are limited by the ramp's resolution. The ramp moves 1/8 LSB a conversion, so it reads each transition level only to 0.125 LSB, and an ideal quantiser with the converter's own step (about 23.6 mV, the references' 25 ohm feeds taking 5.9% of full scale) reads about 0.075 LSB of DNL and up to 0.11 LSB of INL by the same method. The figures above are of that order, and they stand until the agree bench's levels, found to 1/16 LSB, give DNL and INL of their own. The slow_cold estimate of the offset without autozero is 9.0 mV without sample 10, whose gain read at LCLK was 0.14.
+The logic and flow rows have no process corner; the flow times its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate in one run and the row holds the worse of the two. DNL and INL are limited by the ramp's resolution. The ramp moves 1/8 LSB a conversion, so it reads each transition level only to 0.125 LSB, and an ideal quantiser with the converter's own step (about 23.6 mV, the references' 25 ohm feeds taking 5.9% of full scale) reads about 0.075 LSB of DNL and up to 0.11 LSB of INL by the same method. The figures above are of that order, and they stand until the agree bench's levels, found to 1/16 LSB, give DNL and INL of their own.
 
-The decision bench holds three slices, at thresholds 0 and +/-175 mV, each tested at +/-6.25 mV after previous inputs of +/-200 and +/-300 mV and after a baseline cycle at its own threshold. Every case is right at typical and slow_hot, but the -175 mV slice decides one case wrongly at slow_cold and one at fast_cold, so decision_time has no figure there. The end slices' thresholds sit 2.4 to 2.9 mV inward of their taps without mismatch, and memory on the worst slice is 2.9, 1.7, 6.0 and 2.2 mV (each case less the baseline, over the gain). On the slice with the least gain the bench also prints the gain at LCLK (4.56, 4.06, 6.46 and 3.13), the three coupling dividers (0.76, 0.61 and 0.79 at typical), each preamp's settled gain with LCLK held low (4.3 and 4.5 at typical, 3.3 at slow_hot) and each stage's settled fraction at LCLK (0.87 and 0.74 at typical, 0.77 and 0.57 at fast_cold). The residual offsets have means of 3.0, 3.2, 1.8 and 4.7 mV, which the drawn slice's unequal couplings give every slice alike. The sine run sampled its ideal quantiser at S3's release, 2.137 ns into each cycle, less the tracking path's group delay of 0.720 ns from an AC run (the input network's own is 0.245 ns); a time-domain check puts the effective instant nearer 0.38 ns before the release, and signoff/pending lists the difference.
+The decision bench holds three slices, at thresholds 0 and +/-175 mV, each tested at +/-6.25 mV after previous inputs of +/-200 and +/-300 mV and after a baseline cycle at its own threshold. Every case is right at typical and slow_hot, but the -175 mV slice decides one case wrongly at slow_cold and one at fast_cold, so decision_time has no figure there. The end slices' thresholds sit 2.4 to 2.9 mV inward of their taps without mismatch, and memory on the worst slice is 2.9, 1.7, 6.0 and 2.2 mV (each case less the baseline, over the gain). On the slice with the least gain the bench also prints the gain at LCLK (4.56, 4.06, 6.46 and 3.13), the three coupling dividers (0.76, 0.61 and 0.79 at typical), each preamp's settled gain with LCLK held low (4.3 and 4.5 at typical, 3.3 at slow_hot) and each stage's settled fraction at LCLK (0.87 and 0.74 at typical, 0.77 and 0.57 at fast_cold). The residual offsets have means of 3.0, 3.2, 1.8 and 4.8 mV, which the drawn slice's unequal couplings give every slice alike. The sine run sampled its ideal quantiser at S3's release, 2.137 ns into each cycle, less the tracking path's group delay of 0.720 ns from an AC run (the input network's own is 0.245 ns); a time-domain check puts the effective instant nearer 0.38 ns before the release, and signoff/pending lists the difference.
 
 Every binding row of the specification is built. All of them but decision_time are met, and four of the five planted faults are caught (the open start-up drain, the 500 ohm central ladder segment, dropped bubble correction, and, in signoff/pz_slice.toml, C2 cross-wired in the drawing). The S3 fault still makes the decision bench decide 14 cases wrongly at typical, but decision_time fails without it at two corners, so the sign-off cannot count it as caught. The stretch row on residual offset (1.5 mV) is missed at slow_hot and slow_cold. The model's residual offset is a Pelgrom estimate of the latch pair, which reads below the offset bench (0.78 mV against 1.63 mV at slow_hot), so its SNDR may read about 0.2 dB high (doc/design_notes.rst). The converter benches do not pass D through the encoder; each D is loaded by the two devices on the kit flip-flop's D pin.
 
@@ -83,8 +83,8 @@ pz_slice is drawn by layout/pz_slice.py, which places the kit's PCells from a de
 
 ## Set-up
 
-    make sim        # converter at typical on a slow ramp and a sine, plotted; about 60 minutes on 8 cores (the typical ramp took 3292 s and the sine 1852 s in the .ci/run of commit d5b2e8c)
-    make test       # the layout, pytest and the sign-off of every configuration in signoff/, side by side, as CI runs it; about 65 minutes on 8 cores (3852 s for the whole .ci/run of commit d5b2e8c), most of it the four ramp corners
+    make sim        # converter at typical on a slow ramp and a sine, plotted; about 60 minutes on 8 cores (the typical ramp took 3480 s and the sine 1950 s in the .ci/run of commit a1f5f07)
+    make test       # the layout, pytest and the sign-off of every configuration in signoff/, side by side, as CI runs it; about 70 minutes on 8 cores (4107 s for the whole .ci/run of commit a1f5f07, 3852 s for that of commit d5b2e8c), most of it the four ramp corners
 
 `make sim` writes build/pinzel_codes.png. The review runs outside CI go through `signoff sim` on review/review.toml, which adds the corner crossings and the review benches to the project's configuration: `make crossings` (each block's shortest bench at the three crossings), `make review` (switches, preamp margins, SIN-width copy) and `make review-dead-bias` (the bias at about half its current, on a patched copy). Their results are kept in doc/design_review.rst. `make layout` writes build/layout/pz_slice.gds, and `make datasheet-plots` draws the datasheet's plots from the last `signoff run signoff/pinzel.toml` into build/datasheet.
 
