@@ -1,178 +1,183 @@
+"""pz_slice layout: the kit's PCells placed row by row, one half drawn and mirrored with P and N swapped.
+
+Devices and sizes come from cells/pz_slice.spice and the sub-blocks it instantiates. Each row lists its
+left half from the slice edge to the centre line; the right half holds each device's mirror partner (the
+device on the P/N-swapped nets) at the mirrored place. Every terminal rises to a track of the channel
+above its row, whose left-half order is listed by hand; the right half's order is the same list with P
+and N swapped, so every coupling of a P net has its image on the N net. Nets that cross the centre line
+between halves do so in a crossover there, and tracks join across rows in trunks at fixed columns.
+Run as: python layout/pz_slice.py build/layout/pz_slice.gds
+"""
 import os
+import re
 import sys
 import tempfile
 
 import gdstk
 
-# devices: name, model, terminals (d g s for a MOS, top plate then bottom plate for cap_cmim), w, l, ng
-SLICE = [
-    ("sinp", "nmos", "ap SIN INP", 8, 0.13, 2),
-    ("sinn", "nmos", "an SIN INN", 8, 0.13, 2),
-    ("srefp", "nmos", "ap SREF RP", 4, 0.13, 1),
-    ("srefn", "nmos", "an SREF RN", 4, 0.13, 1),
-    ("c1p", "cmim", "p1n ap", 10, 10, 1),
-    ("c1n", "cmim", "p1p an", 10, 10, 1),
-    ("s1p", "pmos", "p1p S1B VCMI", 12, 0.13, 4),
-    ("s1n", "pmos", "p1n S1B VCMI", 12, 0.13, 4),
-    ("c2p", "cmim", "p2p o1p", 6.32, 6.32, 1),
-    ("c2n", "cmim", "p2n o1n", 6.32, 6.32, 1),
-    ("s2p", "pmos", "p2p S2B VCMI", 4, 0.13, 1),
-    ("s2n", "pmos", "p2n S2B VCMI", 4, 0.13, 1),
-    ("c3p", "cmim", "lp o2p", 7.3, 7.3, 1),
-    ("c3n", "cmim", "ln o2n", 7.3, 7.3, 1),
-    ("s3p", "pmos", "lp S3B VCML", 6, 0.13, 1),
-    ("s3n", "pmos", "ln S3B VCML", 6, 0.13, 1),
-]
+CELLS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells")
 
-PREAMP = [
-    ("m1", "nmos", "OUTN INP tail", 10, 0.13, 2),
-    ("m2", "nmos", "OUTP INN tail", 10, 0.13, 2),
-    ("ml1", "nmos", "VDD VDD OUTN", 0.8, 0.25, 1),
-    ("ml2", "nmos", "VDD VDD OUTP", 0.8, 0.25, 1),
-    ("mb1", "pmos", "bln VBP VDD", 12.8, 0.5, 8),
-    ("mb2", "pmos", "blp VBP VDD", 12.8, 0.5, 8),
-    ("mh1", "pmos", "bln RST OUTN", 4, 0.13, 1),
-    ("mh2", "pmos", "blp RST OUTP", 4, 0.13, 1),
-    ("mr1", "nmos", "VDD RST OUTN", 4, 0.25, 1),
-    ("mr2", "nmos", "VDD RST OUTP", 4, 0.25, 1),
-    ("mt", "nmos", "tail VBN VSS", 32, 0.5, 16),
-]
+# net pairs that the mirror swaps; every other net maps onto itself
+MIRROR = [("INP", "INN"), ("RP", "RN"), ("ap", "an"), ("p1p", "p1n"), ("o1p", "o1n"), ("p2p", "p2n"),
+          ("o2p", "o2n"), ("lp", "ln"), ("D", "db"), ("pre1.blp", "pre1.bln"), ("pre2.blp", "pre2.bln"),
+          ("latch.xp", "latch.xn"), ("latch.on", "latch.op"), ("latch.onb", "latch.opb"),
+          ("latch.setb", "latch.resetb"), ("latch.srd", "latch.srdb")]
+SWAP = {a: b for a, b in MIRROR} | {b: a for a, b in MIRROR}
 
-LATCH = [
-    ("tail", "nmos", "tail LCLK VSS", 6, 0.13, 1),
-    ("inp", "nmos", "xp INP tail", 6, 0.5, 1),
-    ("inn", "nmos", "xn INN tail", 6, 0.5, 1),
-    ("latn_on", "nmos", "on op xp", 6, 0.2, 1),
-    ("latn_op", "nmos", "op on xn", 6, 0.2, 1),
-    ("latp_on", "pmos", "on op VDD", 3, 0.13, 1),
-    ("latp_op", "pmos", "op on VDD", 3, 0.13, 1),
-    ("rst_on", "pmos", "on LCLK VDD", 1, 0.13, 1),
-    ("rst_op", "pmos", "op LCLK VDD", 1, 0.13, 1),
-    ("rst_xp", "pmos", "xp LCLK VDD", 0.5, 0.13, 1),
-    ("rst_xn", "pmos", "xn LCLK VDD", 0.5, 0.13, 1),
-    ("buf1p_on", "pmos", "onb on VDD", 2, 0.13, 1),
-    ("buf1n_on", "nmos", "onb on VSS", 0.6, 0.13, 1),
-    ("buf1p_op", "pmos", "opb op VDD", 2, 0.13, 1),
-    ("buf1n_op", "nmos", "opb op VSS", 0.6, 0.13, 1),
-    ("buf2p_on", "pmos", "setb onb VDD", 1.2, 0.13, 1),
-    ("buf2n_on", "nmos", "setb onb VSS", 1.6, 0.13, 1),
-    ("buf2p_op", "pmos", "resetb opb VDD", 1.2, 0.13, 1),
-    ("buf2n_op", "nmos", "resetb opb VSS", 1.6, 0.13, 1),
-    ("srp_d1", "pmos", "D setb VDD", 2, 0.13, 1),
-    ("srp_d2", "pmos", "D DB VDD", 0.5, 0.13, 1),
-    ("srn_d1", "nmos", "D DB srd", 2.4, 0.13, 1),
-    ("srn_d2", "nmos", "srd setb VSS", 2.4, 0.13, 1),
-    ("srp_db1", "pmos", "DB resetb VDD", 2, 0.13, 1),
-    ("srp_db2", "pmos", "DB D VDD", 0.5, 0.13, 1),
-    ("srn_db1", "nmos", "DB D srdb", 2.4, 0.13, 1),
-    ("srn_db2", "nmos", "srdb resetb VSS", 2.4, 0.13, 1),
-]
-
-# how the blocks connect, in the order of the schematic's ports
-PREAMP_PORTS = "VDD VSS INP INN OUTP OUTN VBN VBP RST"
-LATCH_PORTS = "VDD VSS INP INN LCLK D DB"
-INSTANCES = [
-    ("pre1", PREAMP, PREAMP_PORTS, "VDD VSS p1p p1n o1p o1n VBN VBP RST"),
-    ("pre2", PREAMP, PREAMP_PORTS, "VDD VSS p2p p2n o2p o2n VBN VBP RST"),
-    ("lat", LATCH, LATCH_PORTS, "VDD VSS lp ln LCLK D db"),
-]
-
-# devices drawn as several parallel units, for common centroid and the mirror
-SPLIT = {"pre1.m1": 2, "pre1.m2": 2, "pre1.mt": 2, "pre2.m1": 2, "pre2.m2": 2, "pre2.mt": 2,
-         "lat.tail": 2, "lat.inp": 2, "lat.inn": 2}
-
-# dummy capacitors at the array edges take this width and their neighbour's length
-DUMMY_WIDTH = 2.5
-
-# rows from the input edge to the output edge, each listed left to right; units right of the
-# centre line "|" are drawn mirrored
+# left halves, slice edge to centre line, input edge first. Input pairs and the latch pair are split
+# in four as A B B A, so that the mirror gives tail A B B A | B A A B tail; "dummy" is a dummy gate at
+# the end of a matched row (shorted, on VSS) or a dummy capacitor (plates tied, on VSS)
 ROWS = [
-    ("n", "sinp srefp | srefn sinn"),
-    ("c", "dummy:c1p c1p | c1n dummy:c1n"),
-    ("p", "s1p | s1n"),
-    ("n", "pre1.mt.0 pre1.m1.0 pre1.m2.0 | pre1.m2.1 pre1.m1.1 pre1.mt.1"),
-    ("n", "pre1.mr2 pre1.ml2 | pre1.ml1 pre1.mr1"),
-    ("p", "pre1.mb2 pre1.mh2 | pre1.mh1 pre1.mb1"),
-    ("c", "dummy:c2p c2p | c2n dummy:c2n"),
-    ("p", "s2p | s2n"),
-    ("n", "pre2.mt.0 pre2.m1.0 pre2.m2.0 | pre2.m2.1 pre2.m1.1 pre2.mt.1"),
-    ("n", "pre2.mr2 pre2.ml2 | pre2.ml1 pre2.mr1"),
-    ("p", "pre2.mb2 pre2.mh2 | pre2.mh1 pre2.mb1"),
-    ("c", "dummy:c3p c3p | c3n dummy:c3n"),
-    ("p", "s3p | s3n"),
-    ("n", "lat.tail.0 lat.inp.0 lat.inn.0 | lat.inn.1 lat.inp.1 lat.tail.1"),
-    ("n", "lat.buf1n_on lat.latn_on | lat.latn_op lat.buf1n_op"),
-    ("p", "lat.rst_xp lat.rst_on lat.buf1p_on lat.latp_on | lat.latp_op lat.buf1p_op lat.rst_op lat.rst_xn"),
-    ("n", "lat.buf2n_on lat.srn_d2 lat.srn_d1 | lat.srn_db1 lat.srn_db2 lat.buf2n_op"),
-    ("p", "lat.buf2p_on lat.srp_d1 lat.srp_d2 | lat.srp_db2 lat.srp_db1 lat.buf2p_op"),
+    "srefp sinp",
+    "dummy c1p dummy",
+    "s1n",
+    "dummy pre1.mt pre1.m2 pre1.m1 pre1.m1 pre1.m2",
+    "pre1.mr2 pre1.ml2",
+    "pre1.mb2 pre1.mh2",
+    "dummy c2p dummy",
+    "s2p",
+    "dummy pre2.mt pre2.m1 pre2.m2 pre2.m2 pre2.m1",
+    "pre2.mr2 pre2.ml2",
+    "pre2.mb2 pre2.mh2",
+    "dummy c3p dummy",
+    "s3p",
+    "dummy latch.tail latch.inp latch.inn latch.inn latch.inp",
+    "latch.buf1n_on latch.latn_on",
+    "latch.rst_xp latch.rst_on latch.buf1p_on latch.latp_on",
+    "latch.buf2n_on latch.srn_d2 latch.srn_d1",
+    "latch.buf2p_on latch.srp_d1 latch.srp_d2",
 ]
 
-# every bus net crosses the slice in the channel of the first row that uses it
-BUS_NETS = ["VBN", "VBP", "VCMI", "VCML", "RST", "S1B", "S2B", "S3B", "SIN", "SREF", "LCLK"]
-EDGE_NETS = {"INP": 0, "INN": 0}
-SWITCHING = {"LCLK", "RST", "SIN", "SREF", "S1B", "S2B", "S3B", "D", "db"}
-PORTS = "VDD VSS INP INN RP RN VBN VBP VCMI VCML S1B S2B S3B SIN SREF RST LCLK D".split()
-MIRROR_NETS = [("ap", "an"), ("p1p", "p1n"), ("p2p", "p2n"), ("o1p", "o1n"), ("o2p", "o2n"),
-               ("lp", "ln"), ("INP", "INN"), ("RP", "RN"), ("pre1.blp", "pre1.bln"),
-               ("pre2.blp", "pre2.bln"), ("lat.xp", "lat.xn"), ("lat.on", "lat.op"),
-               ("lat.onb", "lat.opb"), ("lat.setb", "lat.resetb"), ("D", "db"), ("lat.srd", "lat.srdb")]
+# tracks of the channel above each row, left half, bottom to top; "a//b" is a pair of tracks, one
+# track apart, that crosses over at the centre line (a's left track continues as b's right track). A supply
+# track runs across the whole slice; one on each side of a crossover shields its uneven pieces.
+# Gate and output tracks come first, so their stubs are short and run beside no other stub; "-" is
+# an empty track that keeps a signal track away from its neighbour.
+# A capacitor row has no channel: its bottom plate drops to the channel below and its top plate
+# rises to the channel of the row above
+CHANNELS = [
+    "VSS INP RP SIN SREF ap",
+    "",
+    "p1n - VCMI S1B",
+    "p1p//p1n - o1n//o1p - pre1.tail VBN VSS",
+    "o1p - RST VDD",
+    "VSS VDD VBP RST pre1.blp - o1p",
+    "",
+    "p2p - VCMI S2B",
+    "p2n//p2p - o2n//o2p - pre2.tail VBN VSS",
+    "o2p - RST VDD",
+    "VSS VDD VBP RST pre2.blp - o2p",
+    "",
+    "lp - VCML S3B",
+    "ln//lp VSS latch.xn//latch.xp VSS latch.tail - LCLK",
+    "latch.xp - latch.on - latch.op - latch.onb VSS",
+    "LCLK VDD latch.xp - latch.onb VDD latch.on//latch.op VDD",
+    "VSS latch.onb latch.setb latch.srd VSS db//D VSS",
+    "VDD latch.onb latch.setb db - D",
+]
+
+# trunks on Metal4 joining a net's tracks from one channel to another: net, place, first and last
+# channel. The place is a distance from the centre line (or, negative, from the slice edge inside the
+# rails). A left-half net's trunk is mirrored onto its partner; a net that maps onto itself takes both
+# positions, or the centre line itself at distance 0. The reset trunks pass C2 in the centre band and
+# LCLK runs on the centre line; the bias and common-mode trunks run along the slice edges, away from
+# the signal trunks, which run beside the crossovers, clear of the transistors
+TRUNKS = [
+    ("VCMI", -0.8, 2, 7), ("VBN", -1.4, 3, 8), ("VBP", -2.0, 5, 10), ("RST", 2.6, 4, 10),
+    ("p1n", 1.4, 2, 3), ("o1p", 1.4, 3, 5), ("p2p", 1.4, 7, 8), ("o2p", 1.4, 8, 10),
+    ("lp", 1.4, 12, 13), ("latch.xp", 1.4, 13, 15), ("LCLK", 0.0, 13, 15),
+    ("latch.on", 2.6, 14, 15), ("latch.op", 3.8, 14, 15), ("latch.onb", 5.0, 14, 17),
+    ("latch.setb", 2.0, 16, 17), ("D", 2.6, 16, 17), ("db", 3.8, 16, 17),
+]
+
+# bus nets cross the whole slice in the first channel that holds them, so that fifteen slices abut
+BUS = {"VBN", "VBP", "VCMI", "VCML", "RST", "S1B", "S2B", "S3B", "SIN", "SREF", "LCLK"}
 
 # layers
-ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
+ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
 VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-PSD, NWELL = (14, 0), (31, 0)
 PIN = {METAL3: (30, 2), METAL4: (50, 2)}
 DROPPED = {(8, 2), (5, 2), (31, 2), (63, 0), (32, 0), (40, 0)}
 
-# rules used by the drawing
 GRID = 0.005
 VIA = 0.19
 WIRE = 0.2
 TRACK_PITCH = 0.56
-TRUNK_PITCH = 0.5
-TRUNK_START = 0.9
 DEVICE_GAP = 0.4
 CAP_GAP = 1.2
-CENTRE_GAP = 1.6
-RAIL = 2.0
-SLICE_WIDTH = 54.0
-EDGE = 1.0
+DUMMY_CAP = 2.5
+MOS_INNER = 1.8   # centre line to the nearest transistor: keeps the crossovers clear of the stubs
+CAP_INNER = 3.2   # centre line to the nearest capacitor: the reset trunks' band through C2
+RAIL = 1.0        # VSS rail at each edge, VDD rail inside it
+RAIL_GAP = 0.6
+EDGE = 0.8
+XO_A, XO_S = 0.5, 0.6   # crossover: Metal4 riser at a from the centre line, Metal2 leg from a + s
 
 
 def snap(value):
     return round(value / GRID) * GRID
 
 
+# ---- devices from the cells' netlists ----
+
+def read_cells():
+    blocks = {}
+    for name in ("pz_slice", "pz_preamp", "pz_latch"):
+        ports, lines = None, []
+        with open(os.path.join(CELLS, name + ".spice")) as text:
+            for line in text:
+                line = line.split(";")[0].strip()
+                if line.lower().startswith(".subckt"):
+                    ports = line.split()[2:]
+                elif line.lower().startswith("x"):
+                    lines.append(line.split())
+        if ports is None or not lines:
+            sys.exit(f"no subcircuit read from cells/{name}.spice")
+        blocks[name] = (ports, lines)
+    return blocks
+
+
 def flat_devices():
+    blocks = read_cells()
     devices = {}
-    for name, model, pins, w, l, ng in SLICE:
-        devices[name] = (model, pins.split(), w, l, ng)
-    for instance, table, ports, nets in INSTANCES:
-        mapping = dict(zip(ports.split(), nets.split()))
-        for name, model, pins, w, l, ng in table:
-            local = [mapping.get(p, f"{instance}.{p}") for p in pins.split()]
-            devices[f"{instance}.{name}"] = (model, local, w, l, ng)
-    return devices
+
+    def walk(block, prefix, mapping):
+        ports, lines = blocks[block]
+        for tokens in lines:
+            params = dict(t.split("=") for t in tokens if "=" in t)
+            words = [t for t in tokens if "=" not in t]
+            name = prefix + words[0][1:]
+            nets = [mapping.get(n, prefix + n) for n in words[1:-1]]
+            model = words[-1]
+            if model in blocks:
+                walk(model, name + ".", dict(zip(blocks[model][0], nets)))
+                continue
+            size = [float(re.sub(r"u$", "", params[k])) for k in ("w", "l")]
+            if model == "cap_cmim":
+                devices[name] = ("cmim", nets[:2], *size, 1)
+            else:
+                devices[name] = (model.split("_")[-1], nets[:3], *size, int(params.get("ng", 1)))
+
+    ports = blocks["pz_slice"][0]
+    walk("pz_slice", "", dict(zip(ports, ports)))
+    return devices, ports
 
 
-def units(devices):
-    result = {}
-    for name, (model, pins, w, l, ng) in devices.items():
-        count = SPLIT.get(name, 1)
-        if model == "cmim":
-            result[name] = (model, pins, w, l, 1)
-            result["dummy:" + name] = (model, ["VSS", "VSS"], DUMMY_WIDTH, l, 1)
-            continue
-        unit_ng = ng // count if ng % count == 0 else ng
-        for k in range(count):
-            key = name if count == 1 else f"{name}.{k}"
-            result[key] = (model, pins, w / count, l, unit_ng)
-    return result
+def partner(devices, name):
+    if name == "dummy":
+        return name
+    model, pins, w, l, ng = devices[name]
+    image = [SWAP.get(p, p) for p in pins]
+    found = [n for n, d in devices.items() if d[0] == model and d[1] == image and d[2:] == (w, l, ng)]
+    if len(found) != 1:
+        sys.exit(f"{name}: no single mirror partner on {image}")
+    return found[0]
 
 
-# the kit's pcells come from klayout; they are written once and read back with gdstk
-def kit_cells(unit_table, folder):
+# ---- the kit's PCells, made by klayout, read back with gdstk ----
+
+def kit_cells(keys, folder):
     kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
     scratch = os.path.join(folder, "pcell_tmp")
@@ -184,30 +189,25 @@ def kit_cells(unit_table, folder):
     layout = db.Layout()
     layout.dbu = 0.001
     names = {}
-    for model, pins, w, l, ng in unit_table.values():
-        key = (model, snap(w), snap(l), ng)
-        if key in names:
-            continue
-        names[key] = f"{model}_w{key[1]:g}_l{key[2]:g}_ng{ng}".replace(".", "p")
-    for (model, w, l, ng), name in sorted(names.items(), key=lambda item: item[1]):
-        if model == "cmim":
-            params = {"w": f"{w:g}u", "l": f"{l:g}u"}
-        else:
-            params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}
+    for model, w, l, ng in sorted(keys):
+        name = f"{model}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+        params = {"w": f"{w:g}u", "l": f"{l:g}u"} | ({} if model == "cmim" else {"ng": ng})
         cell = layout.create_cell(model, "SG13_dev", params)
         cell.flatten(True)
-        copy = layout.create_cell(name)
-        copy.copy_shapes(cell)
+        layout.create_cell(name).copy_shapes(cell)
+        names[(model, w, l, ng)] = name
     path = os.path.join(folder, "kit_units.gds")
     layout.write(path)
-    library = gdstk.read_gds(path)
-    cells = {cell.name: cell for cell in library.cells}
+    cells = {cell.name: cell for cell in gdstk.read_gds(path).cells}
     return {key: cells[name] for key, name in names.items()}
 
 
+# ---- drawing ----
+
 class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
+    def __init__(self):
+        self.cell = gdstk.Cell("pz_slice")
+        self.metal4 = []   # vertical Metal4 pieces, checked against each other
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -218,7 +218,7 @@ class Drawing:
     def via(self, layer, x, y, size=VIA):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def place(self, source, dx, dy, flip=False, width=0.0):
+    def place(self, source, dx, dy, flip, width):
         for polygon in source.polygons:
             if (polygon.layer, polygon.datatype) in DROPPED:
                 continue
@@ -229,712 +229,325 @@ class Drawing:
             copy.translate(dx, dy)
             self.cell.add(copy)
 
+    def riser(self, x, y0, y1, net):
+        y0, y1 = sorted((y0, y1))
+        self.box(METAL4, x - WIRE / 2, y0 - 0.145, x + WIRE / 2, y1 + 0.145)
+        self.metal4.append((snap(x), snap(y0), snap(y1), net))
 
-def mos_terminals(source, model, pins, h):
-    strips = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                     for p in source.polygons if (p.layer, p.datatype) == METAL1})
-    fingers = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                      for p in source.polygons if (p.layer, p.datatype) == GATPOLY})
-    activ = max(p.bounding_box()[1][0] for p in source.polygons if (p.layer, p.datatype) == ACTIV)
-    drain, gate, source_net = pins
-    # source and drain vias sit at the strips' gate end, so the stubs do not run along the device
-    via_y = h - (0.105 if h >= 0.6 else 0.17)
-    # the strip beside the gate's via is a source, so the drain and gate stubs are never neighbours
-    last = len(strips) - 1
-    terminals = [(x, via_y, source_net if (last - i) % 2 == 0 else drain, "sd") for i, x in enumerate(strips)]
-    gate_x = activ + 0.26
-    terminals.append((gate_x, h + 0.355, gate, "gate"))
-    return terminals, fingers, activ
+    def label(self, layer, net, x0, y0, x1, y1):
+        pin = PIN[layer]
+        self.box(pin, x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=pin[1]))
 
 
-def draw_mos(drawing, source, unit, x0, y0, flip):
+def layer_span(source, layer, axis=0):
+    return [(p.bounding_box()[0][axis], p.bounding_box()[1][axis]) for p in source.polygons
+            if (p.layer, p.datatype) == layer]
+
+
+def mos_width(source):
+    return max(b for _, b in layer_span(source, ACTIV)) + 0.41
+
+
+# a transistor with its terminals at the top: Metal1 strips and the gate bar end in Metal1/Via1 pads
+def draw_mos(d, source, unit, x0, y0, flip):
     model, pins, w, l, ng = unit
     h = w / ng
-    terminals, fingers, activ = mos_terminals(source, model, pins, h)
+    strips = sorted({round((a + b) / 2, 3) for a, b in layer_span(source, METAL1)})
+    fingers = sorted({round((a + b) / 2, 3) for a, b in layer_span(source, GATPOLY)})
+    activ = max(b for _, b in layer_span(source, ACTIV))
     width = activ + 0.41
 
     def fx(x):
         return x0 + (width - x if flip else x)
 
-    drawing.place(source, x0, y0, flip, width)
-
-    # gate: poly bar over the finger ends, contacts, metal bar out to the gate's via
-    half = l / 2
-    reach = max(half, 0.15)
-    drawing.box(GATPOLY, fx(fingers[0] - reach), y0 + h + 0.1, fx(fingers[-1] + reach), y0 + h + 0.53)
+    d.place(source, x0, y0, flip, width)
+    reach = max(l / 2, 0.15)
+    d.box(GATPOLY, fx(fingers[0] - reach), y0 + h + 0.1, fx(fingers[-1] + reach), y0 + h + 0.53)
     for x in fingers:
-        drawing.box(CONT, fx(x - 0.08), y0 + h + 0.275, fx(x + 0.08), y0 + h + 0.435)
-    drawing.box(METAL1, fx(fingers[0] - 0.13), y0 + h + 0.245, fx(activ + 0.26 + 0.145), y0 + h + 0.465)
-
+        d.box(CONT, fx(x - 0.08), y0 + h + 0.275, fx(x + 0.08), y0 + h + 0.435)
+    d.box(METAL1, fx(fingers[0] - 0.13), y0 + h + 0.245, fx(activ + 0.405), y0 + h + 0.465)
+    drain, gate, source_net = pins
+    # the strip beside the gate's pad is a source, so drain and gate stubs are never neighbours
+    via_y = h - (0.105 if h >= 0.6 else 0.17)
+    pad = 0.105 if h >= 0.6 else 0.17
+    last = len(strips) - 1
+    terminals = [(x, via_y, source_net if (last - i) % 2 == 0 else drain, pad) for i, x in enumerate(strips)]
+    terminals.append((activ + 0.26, h + 0.355, gate, 0.105))
     placed = []
-    for x, y, net, kind in terminals:
-        xx = fx(x)
-        pad = 0.105 if kind == "gate" or h >= 0.6 else 0.17
-        drawing.box(METAL1, xx - 0.145, y0 + y - pad, xx + 0.145, y0 + y + pad)
-        drawing.via(VIA1, xx, y0 + y)
-        placed.append((snap(xx), snap(y0 + y), net))
-    return placed, h + 0.53
+    for x, y, net, half in terminals:
+        d.box(METAL1, fx(x) - 0.145, y0 + y - half, fx(x) + 0.145, y0 + y + half)
+        d.via(VIA1, fx(x), y0 + y)
+        placed.append((snap(fx(x)), snap(y0 + y), net))
+    return placed
 
 
-def cap_geometry(unit):
-    model, pins, w, l, ng = unit
-    top_x = min(0.6 + w * 0.7, 0.6 + w - 1.01)
-    if top_x - 1.0 < 0.61:
-        top_x = 0.6 + w / 2
-    top_x = snap(top_x)
-    bottom_x = 0.6 + min(0.6, w * 0.25)
-    island_y = l + 1.2 + 0.5 + 0.31
-    return top_x, bottom_x, island_y
-
-
-def draw_cap(drawing, source, unit, x0, y0, flip):
+# a MIM capacitor: bottom plate landed on Metal4 in its lower margin, top plate through TopMetal1 to
+# an island above; a dummy's island joins its bottom plate
+def draw_cap(d, source, unit, x0, y0, flip, dummy):
     model, pins, w, l, ng = unit
     width = w + 1.2
-    top_x, bottom_x, island_y = cap_geometry(unit)
+    top_x = min(0.6 + w * 0.7, 0.6 + w - 1.01)
+    top_x = snap(0.6 + w / 2 if top_x - 1.0 < 0.61 else top_x)
+    # the bottom plate lands at the side nearer the centre line, where its track meets its trunk
+    bottom_x = width - 0.6 - min(0.6, w * 0.25)
+    island = l + 2.01
 
     def fx(x):
         return x0 + (width - x if flip else x)
 
-    drawing.place(source, x0 + (0.6 if not flip else 0), y0 + 0.6, flip, w + 0.6 if flip else 0)
-    top_net, bottom_net = pins
+    d.place(source, x0 + (0 if flip else 0.6), y0 + 0.6, flip, w + 0.6 if flip else 0)
     xt, xb = fx(top_x), fx(bottom_x)
-
-    # top plate up to an island on Metal5, then down to Metal4
-    drawing.box(TOPMETAL1, xt - 1.0, y0 + l - 1.0, xt + 1.0, y0 + island_y + 1.0)
-    drawing.box(METAL5, xt - 0.31, y0 + island_y - 0.31, xt + 0.31, y0 + island_y + 0.31)
-    drawing.via(TOPVIA1, xt, y0 + island_y, 0.42)
-    drawing.via(VIA4, xt, y0 + island_y)
-    drawing.box(METAL4, xt - 0.145, y0 + island_y - 0.145, xt + 0.145, y0 + island_y + 0.145)
-
-    # bottom plate through its margin above the MIM
-    yb = y0 + l + 0.9
-    drawing.via(VIA4, xb, yb)
-    drawing.box(METAL4, xb - 0.145, yb - 0.145, xb + 0.145, yb + 0.145)
-    placed = [(snap(xt), snap(y0 + island_y), top_net), (snap(xb), snap(yb), bottom_net)]
-    return placed, island_y + 1.0
+    d.box(TOPMETAL1, xt - 1.0, y0 + l - 1.0, xt + 1.0, y0 + island + 1.0)
+    d.box(METAL5, xt - 0.31, y0 + island - 0.31, xt + 0.31, y0 + island + 0.31)
+    d.via(TOPVIA1, xt, y0 + island, 0.42)
+    d.via(VIA4, xb, y0 + 0.3)
+    d.box(METAL4, xb - 0.145, y0 + 0.155, xb + 0.145, y0 + 0.445)
+    if dummy:
+        d.box(METAL5, xt - 0.31, y0 + l + 1.0, xt + 0.31, y0 + island)
+        return [(snap(xb), snap(y0 + 0.3), "VSS", -1)]
+    d.via(VIA4, xt, y0 + island)
+    d.box(METAL4, xt - 0.145, y0 + island - 0.145, xt + 0.145, y0 + island + 0.145)
+    top, bottom = pins
+    return [(snap(xt), snap(y0 + island), top, +1), (snap(xb), snap(y0 + 0.3), bottom, -1)]
 
 
-# a pmos row above an nmos row shares its channel, so a net of both rows takes one track
-def shared_rows():
-    return {index for index in range(1, len(ROWS)) if ROWS[index][0] == "p" and ROWS[index - 1][0] == "n"}
-
-
-def channel_of(index, merged):
-    return index - 1 if index in merged else index
-
-
-# a net split in a shared channel keeps a track of its own for the pmos row's stubs
-def track_key(net, index, merged, split):
-    return (net, index) if (index, net) in split else (net, channel_of(index, merged))
-
-
-def upper_name(net, index, split):
-    return net + "^" if (index, net) in split else net
-
-
-def base_name(net):
-    return net.rstrip("^")
-
-
-class Blocked(Exception):
-    pass
-
-
-class Resplit(Exception):
-    pass
-
-
-def net_channels(unit_table, merged, split):
-    channels = {}
-    for index, (kind, text) in enumerate(ROWS):
-        for name in text.replace("|", " ").split():
-            for net in unit_table[name][1]:
-                channels.setdefault(net, set()).add(track_key(net, index, merged, split)[1])
-    for net, index in EDGE_NETS.items():
-        channels.setdefault(net, set()).add(index)
-    return channels
-
-
-def crossing_rows(channels):
-    rows = {net: min(i for i in channels[net] if ROWS[i][0] != "c") for net in BUS_NETS}
-    rows.update(EDGE_NETS)
-    return rows
-
-
-def trunk_spans(channels):
-    return {net: (min(c), max(c)) for net, c in channels.items()
-            if len(c) > 1 and net not in ("VDD", "VSS")}
-
-
-def crosses_capacitors(span):
-    return any(ROWS[row][0] == "c" for row in range(span[0] + 1, span[1] + 1))
-
-
-# trunks that pass a capacitor row run in the centre band. A mirrored pair takes the two sides
-# of one column, and any other net gets a trunk on both sides, so that the two halves see
-# mirror images of the wiring
-def band_trunks(channels):
-    spans = {net: span for net, span in trunk_spans(channels).items() if crosses_capacitors(span)}
-    used = []
-
-    def take(span):
-        for column, taken in enumerate(used):
-            if all(span[1] < a or b < span[0] for a, b in taken):
-                taken.append(span)
-                return column
-        used.append([span])
-        return len(used) - 1
-
-    trunks = {}
-    for left, right in MIRROR_NETS:
-        if left in spans and right in spans:
-            span = (min(spans[left][0], spans[right][0]), max(spans[left][1], spans[right][1]))
-            column = take(span)
-            trunks[left] = (column, ("left",))
-            trunks[right] = (column, ("right",))
-
-    # an empty column keeps the bus trunks off the signal pairs
-    used.append([(0, len(ROWS))])
-    for net in sorted(set(spans) - set(trunks), key=lambda n: (spans[n][0], n)):
-        trunks[net] = (take(spans[net]), ("left", "right"))
-    return trunks, len(used)
-
-
-# trunks that stay between capacitor rows run beside their own devices
-def local_trunks(channels, trunks, rows, centre, limit, spare):
-    spans = trunk_spans(channels)
-    taken = {}
-    for net, (column, sides) in trunks.items():
-        for side in sides:
-            taken.setdefault((column, side), []).append((*spans[net], net in BUS_NETS, net in SWITCHING))
-    band = [spans[net] for net in trunks]
-    for column in spare:
-        for side in ("left", "right"):
-            taken.setdefault((column, side), []).append((min(a for a, _ in band), max(b for _, b in band), "gap", False))
-    for index, row in enumerate(rows):
-        for px, py, net, layer in row["terminals"]:
-            if layer != METAL4:
-                continue
-            offset = abs(px - centre)
-            side = "left" if px < centre else "right"
-            for column in range(limit):
-                if abs(TRUNK_START + column * TRUNK_PITCH - offset) < TRUNK_PITCH:
-                    taken.setdefault((column, side), []).append((index, index, None, False))
-
-    # a bus trunk and a signal trunk are never neighbours where their spans overlap, nor are two
-    # switching trunks
-    def free(column, sides, span, quiet, switching):
-        for side in sides:
-            for near in (column - 1, column, column + 1):
-                for a, b, kind, other in taken.get((near, side), []):
-                    if span[1] < a or b < span[0]:
-                        continue
-                    if near == column or kind not in (None, quiet, "gap") or (switching and other):
-                        return False
-        return True
-
-    def reach(nets):
-        offsets = sorted(abs(px - centre) for row in rows for px, _, net, _ in row["terminals"] if net in nets)
-        return offsets[len(offsets) // 2] if offsets else 0.0
-
-    partner = dict(MIRROR_NETS)
-    plan = []
-    for net, span in spans.items():
-        if net in trunks or crosses_capacitors(span):
-            continue
-        if net in partner and partner[net] in spans and not crosses_capacitors(spans[partner[net]]):
-            other = partner[net]
-            joint = (min(span[0], spans[other][0]), max(span[1], spans[other][1]))
-            plan.append(((net, other), joint, ("left", "right")))
-        elif net in partner.values() and [k for k, v in partner.items() if v == net][0] in spans:
-            continue
-        else:
-            plan.append(((net,), span, ("left", "right")))
-    plan.sort(key=lambda item: (item[1][0] - item[1][1], item[0]))
-    for nets, span, sides in plan:
-        want = (reach(nets) - TRUNK_START) / TRUNK_PITCH
-        order = sorted(range(limit), key=lambda c: (abs(c - want), c))
-        quiet = nets[0] in BUS_NETS
-        switching = any(net in SWITCHING for net in nets)
-        column = next(c for c in order if free(c, sides, span, quiet, switching))
-        for side in sides:
-            taken.setdefault((column, side), []).append((*span, quiet, switching))
-        if len(nets) == 2:
-            trunks[nets[0]] = (column, ("left",))
-            trunks[nets[1]] = (column, ("right",))
-        else:
-            trunks[nets[0]] = (column, sides)
-    return trunks
-
-
-# left-edge packing; a group takes consecutive tracks, one load of wires on each. A switching net
-# has no neighbouring track where it runs, so a clock couples to no other net along its length.
-# A net takes a higher track than every net listed under it
-def pack(groups, under, level):
-    tracks = []
-    result = {}
-
-    def overlaps(x0, x1, a, b, margin):
-        return not (x1 + margin <= a or b + margin <= x0)
-
-    def fits(index, load):
-        if index >= len(tracks):
-            return True
-        return not any(overlaps(x0, x1, a, b, 0.25) for x0, x1 in load.values() for a, b, _ in tracks[index])
-
-    def apart(index, load):
-        for net, (x0, x1) in load.items():
-            if net.startswith("empty."):
-                continue
-            for near in (index - 1, index + 1):
-                for a, b, other in tracks[near] if 0 <= near < len(tracks) else []:
-                    loud = base_name(net) in SWITCHING or base_name(other) in SWITCHING
-                    if loud and other != net and not other.startswith("empty.") and overlaps(x0, x1, a, b, 0.0):
-                        return False
-        return True
-
-    def start(group):
-        return min(x0 for load in group for x0, _ in load.values())
-
-    def quiet(group):
-        return any(net in ("VDD", "VSS") or net in BUS_NETS for load in group for net in load)
-
-    def members(group):
-        return {net for load in group for net in load}
-
-    def ordered(group):
-        where = {net: k for k, load in enumerate(group) for net in load}
-        return all(where[low] < k for net, k in where.items() for low in under.get(net, ()) if low in where)
-
-    # signal wires take the tracks nearest the devices, so their stubs stay short
-    pending = sorted(groups, key=lambda g: (max(level(n) for n in members(g)), quiet(g), start(g), sorted(g[0])))
-    while pending:
-        ready = [g for g in pending if all(low in result or low in members(g)
-                                           for net in members(g) for low in under.get(net, ()))]
-        if not ready:
-            raise Blocked()
-        group = ready[0]
-        pending.remove(group)
-        if not ordered(group):
-            group = group[::-1]
-            if not ordered(group):
-                raise Blocked()
-        floor = max([result[low] + 1 - k for k, load in enumerate(group) for net in load
-                     for low in under.get(net, ()) if low in result], default=0)
-        index = max(floor, 0)
-        while not all(fits(index + k, load) and apart(index + k, load) for k, load in enumerate(group)):
-            index += 1
-        for k, load in enumerate(group):
-            while len(tracks) <= index + k:
-                tracks.append([])
-            tracks[index + k] += [(x0, x1, net) for net, (x0, x1) in load.items()]
-            for net in load:
-                result[net] = index + k
-    return result, len(tracks)
-
-
-# an nmos stub rises to its track and a pmos stub drops to its own, so where two of them meet in x
-# the nmos net must take the lower track
-def stub_order(lower, upper, index, split):
-    under = {}
-    for xa, _, low, _ in lower:
-        for xb, _, high, _ in upper:
-            high = upper_name(high, index, split)
-            if low != high and abs(xa - xb) < 0.5:
-                under.setdefault(high, set()).add(low)
-    return under
-
-
-def find_cycle(under):
-    state = {}
-
-    def visit(net, path):
-        state[net] = 1
-        for low in under.get(net, ()):
-            if state.get(low) == 1:
-                return path[path.index(low):] if low in path else [low]
-            if low not in state:
-                found = visit(low, path + [low])
-                if found:
-                    return found
-        state[net] = 2
-        return None
-
-    for net in sorted(under):
-        if net not in state:
-            found = visit(net, [net])
-            if found:
-                return found
-    return None
-
-
-# where the order has a cycle, split a net of both rows (a rail first, then a mirrored pair)
-def choose_splits(rows, merged, partner):
-    split = set()
-    apart = set()
-    for index in sorted(merged):
-        lower, upper = rows[index - 1]["terminals"], rows[index]["terminals"]
-        both = {net for _, _, net, _ in lower} & {net for _, _, net, _ in upper}
-        for _ in range(4 * len(both) + 1):
-            cycle = find_cycle(stub_order(lower, upper, index, split))
-            if not cycle:
-                break
-            candidates = sorted({base_name(n) for n in cycle} & both - {net for i, net in split if i == index},
-                                key=lambda n: (n not in ("VDD", "VSS"), n))
-            if not candidates:
-                apart.add(index)
-                break
-            for net in (candidates[0], partner.get(candidates[0])):
-                if net in both:
-                    split.add((index, net))
-        else:
-            apart.add(index)
-    return frozenset((i, n) for i, n in split if i not in apart), apart
-
-
-def draw_taps(drawing, kind, x0, x1, y, width):
-    drawing.box(ACTIV, x0, y, x1, y + 0.78)
-    count = int((x1 - x0 - 0.28 - 0.16) // 0.36) + 1
-    for k in range(count):
-        cx = x0 + 0.14 + k * 0.36
-        drawing.box(CONT, cx, y + 0.31, cx + 0.16, y + 0.47)
-    drawing.box(METAL1, x0 + 0.09, y + 0.26, x1 - 0.09, y + 0.52)
+# a tap strip across the slice, tied to the supply's rails at both edges
+def draw_taps(d, kind, y, width):
+    d.box(ACTIV, 0.4, y, width - 0.4, y + 0.78)
+    for k in range(int((width - 0.8 - 0.44) // 0.36) + 1):
+        cx = 0.54 + k * 0.36
+        d.box(CONT, cx, y + 0.31, cx + 0.16, y + 0.47)
+    d.box(METAL1, 0.05, y + 0.26, width - 0.05, y + 0.52)
     if kind == "n":
-        drawing.box(PSD, x0 - 0.03, y - 0.03, x1 + 0.03, y + 0.81)
-        rail_x = RAIL / 2
-    else:
-        rail_x = width - RAIL / 2
-    for dx in (-0.3, 0.3):
-        cx, cy = rail_x + dx, y + 0.39
-        drawing.via(VIA1, cx, cy)
-        drawing.via(VIA2, cx, cy)
-        drawing.via(VIA3, cx, cy)
-        drawing.box(METAL2, cx - 0.15, cy - 0.3, cx + 0.15, cy + 0.3)
-        drawing.box(METAL3, cx - 0.15, cy - 0.3, cx + 0.15, cy + 0.3)
+        d.box(PSD, 0.37, y - 0.03, width - 0.37, y + 0.81)
+    rail = RAIL / 2 if kind == "n" else RAIL + RAIL_GAP + RAIL / 2
+    for centre in (rail, width - rail):
+        for dx in (-0.3, 0.3):
+            cx, cy = centre + dx, y + 0.39
+            for via in (VIA1, VIA2, VIA3):
+                d.via(via, cx, cy)
+            d.box(METAL2, cx - 0.15, cy - 0.3, cx + 0.15, cy + 0.3)
+            d.box(METAL3, cx - 0.15, cy - 0.3, cx + 0.15, cy + 0.3)
 
 
-def label(drawing, layer, net, x0, y0, x1, y1):
-    pin = PIN[layer]
-    drawing.box(pin, x0, y0, x1, y1)
-    drawing.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=pin[0], texttype=pin[1]))
-
-
-def build(out_path, apart=frozenset(), split=frozenset()):
+def build(out_path):
     folder = os.path.dirname(out_path) or "."
     os.makedirs(folder, exist_ok=True)
-    unit_table = units(flat_devices())
-    kit = kit_cells(unit_table, folder)
+    devices, ports = flat_devices()
 
-    def kit_cell(unit):
-        model, pins, w, l, ng = unit
-        return kit[(model, snap(w), snap(l), ng)]
+    # each row's two halves, and every device split into as many units as the row holds of it
+    halves = []
+    for text in ROWS:
+        left = text.split()
+        right = [partner(devices, name) for name in left]
+        halves.append((left, right))
+    counts = {}
+    for left, right in halves:
+        for name in left + right:
+            counts[name] = counts.get(name, 0) + 1
+    missing = sorted(set(devices) - set(counts))
+    if missing:
+        sys.exit(f"devices in no row: {missing}")
 
-    def unit_width(unit):
-        model, pins, w, l, ng = unit
-        if model == "cmim":
-            return w + 1.2
-        source = kit_cell(unit)
-        activ = max(p.bounding_box()[1][0] for p in source.polygons if (p.layer, p.datatype) == ACTIV)
-        return activ + 0.41
+    def unit(name, neighbour):
+        if name == "dummy":
+            model, pins, w, l, ng = devices[neighbour]
+            if model == "cmim":
+                return ("cmim", ["VSS", "VSS"], DUMMY_CAP, l, 1)
+            rail = "VSS" if model == "nmos" else "VDD"
+            return (model, [rail] * 3, snap(w / ng), l, 1)
+        model, pins, w, l, ng = devices[name]
+        count = counts[name]
+        return (model, pins, snap(w / count), l, ng // count if ng % count == 0 else 1)
 
-    placed_units = " ".join(text for _, text in ROWS).replace("|", " ").split()
-    missing = sorted(set(unit_table) - set(placed_units))
-    repeated = sorted({name for name in placed_units if placed_units.count(name) > 1})
-    if missing or repeated:
-        sys.exit(f"units not placed: {missing}; placed twice: {repeated}")
-
-    merged = shared_rows() - apart
-    channels = net_channels(unit_table, merged, split)
-    crossings = crossing_rows(channels)
-    trunks, columns = band_trunks(channels)
-
-    def rows_at(extent):
-        band = 2 * (TRUNK_START + extent * TRUNK_PITCH) + 0.6
-        parsed = []
-        half = 0.0
-        for kind, text in ROWS:
-            left, right = (part.split() for part in text.split("|"))
-            gap = CAP_GAP if kind == "c" else DEVICE_GAP
-            inner = band / 2 if kind == "c" else CENTRE_GAP / 2
-            parsed.append((kind, left, right, gap, inner))
-            for side in (left, right):
-                half = max(half, inner + sum(unit_width(unit_table[u]) + gap for u in side))
-        return parsed, half + RAIL + EDGE
-
-    # the width is fixed by the rails of abutted slices; spare width spreads the band's trunks apart,
-    # twice as far beside a switching trunk
-    half = SLICE_WIDTH / 2
-    need = rows_at(columns)[1]
-    if need > half:
-        sys.exit(f"rows need {2 * need:.2f} um, more than the slice's {SLICE_WIDTH} um")
-    extent = columns
-    while rows_at(extent + 1)[1] <= half:
-        extent += 1
-    parsed = rows_at(extent)[0]
-    loud = {column for net, (column, _) in trunks.items() if net in SWITCHING}
-    gaps = [1] * (columns - 1)
-    weights = [2 if column in loud or column + 1 in loud else 1 for column in range(columns - 1)]
-    for _ in range(extent - columns if gaps else 0):
-        widest = min(range(len(gaps)), key=lambda i: (gaps[i] / weights[i], i))
-        gaps[widest] += 1
-    positions = [0]
-    for gap in gaps:
-        positions.append(positions[-1] + gap)
-    trunks = {net: (positions[column], sides) for net, (column, sides) in trunks.items()}
-    spare = sorted(set(range(positions[-1] + 1)) - set(positions))
-    width = SLICE_WIDTH
-    centre = half
-
-    def trunk_xs(net):
-        column, sides = trunks[net]
-        offset = TRUNK_START + column * TRUNK_PITCH
-        return [snap(centre - offset if side == "left" else centre + offset) for side in sides]
-
-    partner = {}
-    for left_net, right_net in MIRROR_NETS:
-        partner[left_net], partner[right_net] = right_net, left_net
-        partner[left_net + "^"], partner[right_net + "^"] = right_net + "^", left_net + "^"
-    left_nets = {net for pair in MIRROR_NETS for net in (pair[0], pair[0] + "^")}
-
-    # rows drawn at their own origin; devices sit above the tap strip
     rows = []
-    for index, (kind, left, right, gap, inner) in enumerate(parsed):
-        drawing = Drawing(f"row{index}")
-        # pmos rows face down, so an nmos row and the pmos row above it share the wiring between
-        base = 0.78 + 0.7 if kind == "n" else 0.0
-        terminals = []
-        top = 0.0
-        x = centre - inner
-        lefts = []
-        for name in reversed(left):
-            x -= unit_width(unit_table[name])
-            lefts.append((name, x))
-            x -= gap
-        x = centre + inner
-        rights = []
-        for name in right:
-            rights.append((name, x))
-            x += unit_width(unit_table[name]) + gap
-        # transistors line up at their terminal end, so every stub to the channel is short
-        def reach(name):
-            model, pins, w, l, ng = unit_table[name]
-            return 0.0 if model == "cmim" else w / ng
-        tallest = max(reach(name) for name in left + right)
-        for (name, x0), flip in [(item, False) for item in lefts] + [(item, True) for item in rights]:
-            unit = unit_table[name]
-            draw = draw_cap if unit[0] == "cmim" else draw_mos
-            placed, height = draw(drawing, kit_cell(unit), unit, x0, snap(base + tallest - reach(name)), flip)
-            height += tallest - reach(name)
-            layer = METAL4 if unit[0] == "cmim" else METAL2
-            terminals += [(px, py, net, layer) for px, py, net in placed]
-            top = max(top, base + height)
-        xs = [x0 for _, x0 in lefts] + [x0 + unit_width(unit_table[n]) for n, x0 in rights]
-        extent = (min(xs), max(xs))
-        if kind == "p":
-            drawing.box(PSD, extent[0] - 0.3, -0.05, extent[1] + 0.3, top + 0.3)
-            for polygon in drawing.cell.polygons:
-                polygon.mirror((0, 0), (1, 0))
-                polygon.translate(0, top)
-            terminals = [(px, snap(top - py), net, layer) for px, py, net, layer in terminals]
-        rows.append({"kind": kind, "drawing": drawing, "terminals": terminals, "top": top,
-                     "extent": extent})
+    for left, right in halves:
+        near = [n for n in left if n != "dummy"]
+        units = [unit(n, near[0] if k == 0 else near[-1]) for k, n in enumerate(left)]
+        units_right = [unit(n, near[0] if k == 0 else near[-1]) for k, n in enumerate(right)]
+        rows.append((units, units_right))
+    keys = {(u[0], u[2], u[3], u[4]) for pair in rows for half in pair for u in half}
+    kit = kit_cells(keys, folder)
 
-    wanted, blocked = choose_splits(rows, merged, partner)
-    if blocked:
-        raise Blocked(min(blocked))
-    if wanted != split:
-        raise Resplit(wanted)
+    def source(u):
+        return kit[(u[0], u[2], u[3], u[4])]
 
-    limit = int((half - RAIL - EDGE - TRUNK_START) / TRUNK_PITCH)
-    trunks = local_trunks(channels, trunks, rows, centre, limit, spare)
+    def width_of(u):
+        return u[2] + 1.2 if u[0] == "cmim" else mos_width(source(u))
 
-    # tracks in the channel above each row, or between an nmos row and the pmos row it shares with
-    for index, row in enumerate(rows):
-        if index in merged:
-            row.update(intervals={}, slots={}, tracks=0)
+    # the slice's width: the widest half, its rails and its margin
+    def half_width(units):
+        cap = units[0][0] == "cmim"
+        return (CAP_INNER if cap else MOS_INNER) + sum(width_of(u) + (CAP_GAP if cap else DEVICE_GAP) for u in units)
+
+    half = max(half_width(left) for left, _ in rows) + 2 * RAIL + RAIL_GAP + EDGE
+    width = snap(2 * round(half + 0.5))
+    centre = width / 2
+
+    def mirror(x):
+        return snap(width - x)
+
+    d = Drawing()
+    y = 0.6
+    landings = []   # (x, y, net, channel, layer)
+    supplies = []   # (y, net) of every supply track
+    channel_y = {}
+    for index, (left, right) in enumerate(rows):
+        kind = left[0][0] if left[0][0] == "cmim" else ("n" if left[0][0] == "nmos" else "p")
+        if kind == "cmim":
+            # the bottom plates clear the channel below
+            y0 = y + 0.4
+            x = centre - CAP_INNER
+            for k, u in enumerate(reversed(left)):
+                x -= width_of(u)
+                dummy = u[1] == ["VSS", "VSS"]
+                for flip, x0, uu in ((False, x, u), (True, mirror(x + width_of(u)), right[len(left) - 1 - k])):
+                    for px, py, net, way in draw_cap(d, source(uu), uu, x0, y0, flip, dummy):
+                        landings.append((px, py, net, index + way, METAL4))
+                x -= CAP_GAP
+            y = y0 + left[0][3] + 3.01 + 0.6
             continue
-        lower = row["terminals"]
-        upper = rows[index + 1]["terminals"] if index + 1 in merged else []
-        spans = {}
-        for px, py, net, layer in lower:
-            spans.setdefault(net, []).append(px)
-        for px, py, net, layer in upper:
-            spans.setdefault(upper_name(net, index + 1, split), []).append(px)
-        under = stub_order(lower, upper, index + 1, split)
-        lower_nets = {net for _, _, net, _ in lower}
-        upper_nets = {upper_name(net, index + 1, split) for _, _, net, _ in upper}
-
-        def level(net):
-            return (net in upper_nets) + (net not in lower_nets and net in upper_nets)
-
-        for net, members in channels.items():
-            if index in members:
-                spans.setdefault(net, [])
-        intervals = {}
-        for net, xs in spans.items():
-            xs = list(xs)
-            if base_name(net) in trunks:
-                xs += trunk_xs(base_name(net))
-            # supply tracks run between both rails, so the two halves see the same supply wiring
-            if base_name(net) in ("VSS", "VDD"):
-                xs += [RAIL / 2, width - RAIL / 2]
-            if crossings.get(net) == index:
-                xs += [0.145, width - 0.145]
-            intervals[net] = [min(xs) - 0.145, max(xs) + 0.145]
-
-        # mirror every interval: a pair takes the union of the two images, any other net is centred
-        groups = []
-        for net, (x0, x1) in list(intervals.items()):
-            if base_name(net) in ("VDD", "VSS"):
-                if x1 - x0 < 1.0:
-                    intervals[net] = [(x0 + x1) / 2 - 0.5, (x0 + x1) / 2 + 0.5]
-                groups.append([{net: tuple(intervals[net])}])
+        draw_taps(d, kind, y, width)
+        base = y + 0.78 + (0.7 if kind == "n" else 0.9)
+        tallest = max(u[2] / u[4] for u in left)
+        x = centre - MOS_INNER
+        for k, u in enumerate(reversed(left)):
+            x -= width_of(u)
+            uu = right[len(left) - 1 - k]
+            y0 = base + tallest - u[2] / u[4]
+            for flip, x0, v in ((False, x, u), (True, mirror(x + width_of(u)), uu)):
+                for px, py, net in draw_mos(d, source(v), v, x0, y0, flip):
+                    landings.append((px, py, net, index, METAL2))
+            x -= DEVICE_GAP
+        top = base + tallest + 0.53
+        if kind == "p":
+            d.box(PSD, x + DEVICE_GAP - 0.3, base - 0.3, mirror(x + DEVICE_GAP - 0.3), top + 0.3)
+            d.box(NWELL, 0, y - 0.35, width, base + tallest + 0.45)
+        tracks = [t or "-" for token in CHANNELS[index].split() for t in token.split("/")]
+        channel_y[index] = {}
+        for k, net in enumerate(tracks):
+            ty = snap(top + 0.55 + k * TRACK_PITCH)
+            if net == "-":
                 continue
-            other = partner.get(net)
-            if other in intervals and net in left_nets:
-                o0, o1 = intervals[other]
-                a0, a1 = min(x0, 2 * centre - o1), max(x1, 2 * centre - o0)
-                a1 = max(a1, a0 + 1.0)
-                intervals[net] = [a0, a1]
-                intervals[other] = [2 * centre - a1, 2 * centre - a0]
-                if a1 + 0.25 <= 2 * centre - a1:
-                    groups.append([{net: tuple(intervals[net]), other: tuple(intervals[other])}])
-                else:
-                    # a pair that crosses the centre line takes two tracks between two empty ones,
-                    # so neither sees a neighbour the other does not. The pair swaps tracks between
-                    # nmos and pmos rows to even out their stubs
-                    below, above = f"empty.{net}.below", f"empty.{net}.above"
-                    fence = (min(a0, 2 * centre - a1) - 0.3, max(a1, 2 * centre - a0) + 0.3)
-                    intervals[below] = list(fence)
-                    intervals[above] = list(fence)
-                    near, far = (net, other) if row["kind"] == "n" else (other, net)
-                    groups.append([{below: fence}, {near: tuple(intervals[near])},
-                                   {far: tuple(intervals[far])}, {above: fence}])
-            elif other in intervals:
-                continue
-            else:
-                reach = max(centre - x0, x1 - centre, 0.5)
-                intervals[net] = [centre - reach, centre + reach]
-                groups.append([{net: tuple(intervals[net])}])
-        try:
-            slots, count = pack(groups, under, level)
-        except Blocked:
-            if index + 1 not in merged:
-                raise
-            raise Blocked(index + 1)
-        row["intervals"] = intervals
-        row["slots"] = slots
-        row["tracks"] = count
+            channel_y[index].setdefault(net, ty)
+            if net in ("VSS", "VDD"):
+                supplies.append((ty, net))
+        y = top + 0.55 + (len(tracks) - 1) * TRACK_PITCH + 0.6
+    height = snap(y + 0.4)
 
-    # stack rows and channels
-    final = Drawing("pz_slice")
-    top_cell = final.cell
-    y = 1.0
-    track_y = {}
-    for index, row in enumerate(rows):
-        span = (row["tracks"] - 1) * TRACK_PITCH
-        if index in merged:
-            row["y"] = y - 0.05
-            y = row["y"] + row["top"] + 0.9 + 0.78 + 0.9
-        elif row["kind"] == "p":
-            last = y + 0.45 + span
-            for net, slot in row["slots"].items():
-                track_y[(net, index)] = snap(last - slot * TRACK_PITCH)
-            row["y"] = last + 0.55
-            y = row["y"] + row["top"] + 0.9 + 0.78 + 0.9
+    # track y of a net in either half: the right half holds the swapped list
+    def track(net, channel, side):
+        own = net if side == "left" else SWAP.get(net, net)
+        if own not in channel_y.get(channel, {}):
+            sys.exit(f"{net} has no track in channel {channel} ({side} half)")
+        return channel_y[channel][own]
+
+    spans = {}   # (channel, track y, net, half) -> the x of everything that lands on that track
+
+    def reach(channel, net, side, x):
+        spans.setdefault((channel, track(net, channel, side), net, side), []).append(x)
+
+    # stubs: Metal2 from a transistor's pad up to its track, Metal4 from a capacitor plate
+    for px, py, net, channel, layer in landings:
+        side = "left" if px < centre else "right"
+        ty = track(net, channel, side)
+        if layer == METAL2:
+            d.box(METAL2, px - WIRE / 2, min(py, ty) - 0.145, px + WIRE / 2, max(py, ty) + 0.145)
+            d.via(VIA2, px, ty)
         else:
-            row["y"] = y
-            first = y + row["top"] + 0.55
-            for net, slot in row["slots"].items():
-                key = (base_name(net), index + 1) if net.endswith("^") else (net, index)
-                track_y[key] = snap(first + slot * TRACK_PITCH)
-            y = first + span + 0.6
-    height = snap(y + 0.5)
+            d.riser(px, py, ty, net)
+            d.via(VIA3, px, ty)
+        reach(channel, net, side, px)
 
-    landings = {}
-    for index, row in enumerate(rows):
-        y0 = row["y"]
-        top_cell.add(gdstk.Reference(row["drawing"].cell, (0, y0)))
-        kind = row["kind"]
-        if kind in "np":
-            x0, x1 = row["extent"]
-            if kind == "n":
-                draw_taps(final, kind, 0.4, x1 + 0.3, y0, width)
-            else:
-                tap_y = y0 + row["top"] + 0.9
-                draw_taps(final, kind, x0 - 0.3, width - 0.4, tap_y, width)
-                final.box(NWELL, x0 - 0.6, y0 - 0.35, width, tap_y + 0.78 + 0.3)
-        for px, py, net, layer in row["terminals"]:
-            ty = track_y[track_key(net, index, merged, split)]
-            low, high = sorted((y0 + py, ty))
-            final.box(layer, px - WIRE / 2, low - 0.145, px + WIRE / 2, high + 0.145)
-            landings.setdefault((layer, ty, net), []).append(px)
-        for net, (x0, x1) in row["intervals"].items():
-            if net.startswith("empty."):
+    # trunks
+    for net, offset, first, last in TRUNKS:
+        chans = [c for c in range(first, last + 1) if net in channel_y.get(c, {})]
+        x = centre - offset if offset >= 0 else 2 * RAIL + RAIL_GAP - offset
+        sides = [("left", x, net), ("right", mirror(x), SWAP.get(net, net))]
+        for side, x, own in sides[:1 if offset == 0 else 2]:
+            ys = [track(own, c, side) for c in chans]
+            d.riser(x, min(ys), max(ys), own)
+            for c, ty in zip(chans, ys):
+                d.via(VIA3, x, ty)
+                reach(c, own, side, x)
+
+    # crossovers: the lower left track rises on Metal4 to the upper right one; the upper left track
+    # drops to Metal2 under it and rises on the right to the lower one
+    for channel, text in enumerate(CHANNELS):
+        for token in text.split():
+            if "/" not in token:
                 continue
-            ty = track_y[(base_name(net), index + 1) if net.endswith("^") else (net, index)]
-            final.box(METAL3, x0, ty - WIRE / 2, x1, ty + WIRE / 2)
-            if base_name(net) == "VSS":
-                final.via(VIA3, RAIL / 2, ty)
-            if base_name(net) == "VDD":
-                final.via(VIA3, width - RAIL / 2, ty)
+            low, high = token.split("/")[0], token.split("/")[-1]
+            yl, yh = channel_y[channel][low], channel_y[channel][high]
+            a, s = centre - XO_A, XO_S
+            d.riser(a, yl, yh, low)
+            d.via(VIA3, a, yl)
+            d.via(VIA3, a, yh)
+            d.box(METAL3, a - 0.145, yh - WIRE / 2, centre + XO_A + s, yh + WIRE / 2)
+            d.box(METAL2, a - s - 0.145, yh - WIRE / 2, centre + XO_A + 0.145, yh + WIRE / 2)
+            d.box(METAL2, centre + XO_A - WIRE / 2, yl - 0.145, centre + XO_A + WIRE / 2, yh + 0.145)
+            d.via(VIA2, a - s, yh)
+            d.via(VIA2, centre + XO_A, yl)
+            reach(channel, low, "left", a)
+            reach(channel, high, "left", a - s)
+            reach(channel, high, "right", centre + XO_A)
+            reach(channel, low, "right", centre + XO_A + s)
 
-    # stubs from both rows of a shared channel can land side by side on one track: they get one
-    # via and a bridge between them
-    for (layer, ty, _), xs in landings.items():
-        xs = sorted(set(xs))
-        cluster = [xs[0]]
-        for x in xs[1:] + [None]:
-            if x is not None and x - cluster[-1] < 0.5:
-                cluster.append(x)
-                continue
-            if len(cluster) > 1:
-                final.box(layer, cluster[0] - WIRE / 2, ty - 0.145, cluster[-1] + WIRE / 2, ty + 0.145)
-            final.via(VIA2 if layer == METAL2 else VIA3, cluster[0], ty)
-            cluster = [x]
+    # Metal3 tracks: a net on both halves meets at the centre line, a bus net crosses edge to edge;
+    # supply tracks run edge to edge (VSS) or rail to rail (VDD) and drop to both rails
+    vdd_rail = RAIL + RAIL_GAP + RAIL / 2
+    for (channel, ty, net, side), xs in spans.items():
+        if net in ("VSS", "VDD"):
+            continue
+        lo, hi = min(xs), max(xs)
+        # Metal3's least area
+        if hi - lo < 0.5:
+            lo, hi = (lo + hi) / 2 - 0.25, (lo + hi) / 2 + 0.25
+        if SWAP.get(net, net) == net:
+            lo, hi = (lo, centre) if side == "left" else (centre, hi)
+        if net in BUS and channel == min(c for c in channel_y if net in channel_y[c]):
+            lo, hi = (0.0, hi) if side == "left" else (lo, width)
+        d.box(METAL3, lo - 0.145 * (lo > 0), ty - WIRE / 2, hi + 0.145 * (hi < width), ty + WIRE / 2)
+    for ty, net in supplies:
+        rail = RAIL / 2 if net == "VSS" else vdd_rail
+        lo = 0.0 if net == "VSS" else rail - 0.145
+        d.box(METAL3, lo, ty - WIRE / 2, width - lo, ty + WIRE / 2)
+        d.via(VIA3, rail, ty)
+        d.via(VIA3, width - rail, ty)
 
-    for net in trunks:
-        ys = [track_y[(net, index)] for index in channels[net]]
-        for x in trunk_xs(net):
-            final.box(METAL4, x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
-            for ty in ys:
-                final.via(VIA3, x, ty)
+    # rails
+    for x0, x1 in ((0, RAIL), (RAIL + RAIL_GAP, 2 * RAIL + RAIL_GAP)):
+        d.box(METAL4, x0, 0, x1, height)
+        d.box(METAL4, width - x1, 0, width - x0, height)
+    d.label(METAL4, "VSS", 0.2, height / 2 - 1, RAIL - 0.2, height / 2 + 1)
+    d.label(METAL4, "VDD", vdd_rail - 0.3, height / 2 - 1, vdd_rail + 0.3, height / 2 + 1)
 
-    final.box(METAL4, 0, 0, RAIL, height)
-    final.box(METAL4, width - RAIL, 0, width, height)
-    label(final, METAL4, "VSS", 0.2, height / 2 - 1, RAIL - 0.2, height / 2 + 1)
-    label(final, METAL4, "VDD", width - RAIL + 0.2, height / 2 - 1, width - 0.2, height / 2 + 1)
+    # no two Metal4 pieces of different nets closer than the layer's spacing
+    for i, (xa, ya0, ya1, na) in enumerate(d.metal4):
+        for xb, yb0, yb1, nb in d.metal4[i + 1:]:
+            if na != nb and abs(xa - xb) < WIRE + 0.21 and ya0 - 0.5 < yb1 and yb0 - 0.5 < ya1:
+                sys.exit(f"Metal4 of {na} and {nb} meet at x {xa:.2f} and {xb:.2f}")
 
-    for net in PORTS:
+    # ports: on the first track of each net, left of the centre, or on its right-half track
+    for net in ports:
         if net in ("VDD", "VSS"):
             continue
-        index = crossings.get(net, min(channels[net]))
-        ty = track_y[(net, index)]
-        x0, x1 = rows[index]["intervals"][net]
-        if net in BUS_NETS or net in EDGE_NETS:
-            x0 = RAIL + 0.3
-        label(final, METAL3, net, x0 + 0.05, ty - 0.1, x0 + 0.95, ty + 0.1)
+        side = "left" if any(net in channel_y[c] for c in channel_y) else "right"
+        own = net if side == "left" else SWAP[net]
+        channel = min(c for c in channel_y if own in channel_y[c])
+        ty = channel_y[channel][own]
+        xs = sorted(x for (c, yy, n, s), found in spans.items() for x in found
+                    if c == channel and yy == ty and s == side)
+        x0 = 2 * RAIL + RAIL_GAP + 0.4 if net in BUS else (xs[0] if side == "left" else xs[-1]) - 0.1
+        d.label(METAL3, net, x0, ty - 0.1, x0 + (0.9 if net in BUS else 0.2), ty + 0.1)
 
-    top_cell.flatten()
     library = gdstk.Library("pz_slice", unit=1e-6, precision=1e-9)
-    library.add(top_cell)
+    library.add(d.cell)
     library.write_gds(out_path)
-    print(f"pz_slice {width:.2f} x {height:.2f} um, {len(unit_table)} units, {columns} trunk columns, "
-          f"{len(merged)} shared channels, {len(split)} split nets")
-
-
-def main(out_path):
-    apart, split = set(), frozenset()
-    for _ in range(2 * len(ROWS)):
-        try:
-            return build(out_path, frozenset(apart), split)
-        except Blocked as blocked:
-            # stubs that cannot be ordered on one channel: the pmos row keeps a channel of its own
-            apart.add(blocked.args[0])
-        except Resplit as resplit:
-            split = resplit.args[0]
-    sys.exit("no channel plan found")
+    print(f"pz_slice {width:.2f} x {height:.2f} um, {width * height:.0f} um2, {len(rows)} rows, "
+          f"{sum(len(u) for pair in rows for u in pair)} units")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pz_slice.gds")
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pz_slice.gds")
