@@ -111,7 +111,47 @@ Status. Fixed for the rows. In the .ci/run of commit cfeacce the decision bench 
 Systematic offset of the drawn slice
 ------------------------------------
 
-On the extracted slice the 24 offset samples of every corner share a mean of 1.8 to 5.2 mV, which the schematic does not show. The extraction has unequal couplings on the two halves of a differential pair, for example 2.24 fF against 1.54 fF from the preamp tails to o1p and o1n, and 0.45 fF against 0.72 fF from the latch's pair drains to lp. Every slice is drawn alike, so the shift moves all fifteen thresholds together. It does not enter DNL or the endpoint INL, but it narrows the quarter-LSB margin of the overrange bench. Not fixed. The mirrored rows would need the split devices placed so that each output sees the same neighbours.
+On the first drawn slice the 24 offset samples of every corner shared a mean of 1.8 to 5.2 mV, which the schematic does not show. The extraction had unequal couplings on the two halves of a differential pair, for example 2.24 fF against 1.54 fF from the preamp tails to o1p and o1n, and 0.45 fF against 0.72 fF from the latch's pair drains to lp. Every slice is drawn alike, so the shift moved all fifteen thresholds together. It does not enter DNL or the endpoint INL, but it narrowed the quarter-LSB margin of the overrange bench. The cause was the latch and preamp pair rows, drawn ``tail inp inn | inn inp tail``, which the mirror maps onto itself without swapping P and N (doc/design_review.rst, finding 30).
+
+Fix. The slice was redrawn by a short script (layout/pz_slice.py) that draws one half row by row and mirrors it with P and N swapped, with the input pairs and the latch pair split in four as ``tail A B B A | B A A B tail``. The offset bench without mismatch, which the offset_systematic row reads, gave -0.05 mV at every corner on the redrawn slice (the search's resolution is 0.1 mV), against 2.69, 1.61 and 4.15 mV at typical, slow_cold and fast_cold on the first drawing (``signoff sim`` of the offset bench with ``--samples 0`` on 2026-12-24, the first drawing rebuilt from commit 40952b5). The planted fault that draws the latch pair row's right half unswapped gives +2.69 mV at typical.
+
+Redrawn slice: a crossover beside LCLK
+--------------------------------------
+
+The first cut of the redrawn slice flipped at -0.93 mV at typical without mismatch (``signoff sim`` of the offset bench with ``--samples 0``, 2026-12-24).
+
+Cause. No differential net can cross the centre line in an exact mirror with P and N swapped, so each pair that both halves need crosses over there: one net rises on Metal4 to the other track, the other drops to Metal2 under it. The two nets' pieces in the crossover are unequal, and in the latch's channel the pair drains' crossover lay on the track next to LCLK, so about 1.6 um more of xn than of xp ran beside the clock.
+
+Fix. A supply track on each side of every crossover at first, then, where no clock runs near, an empty track. The same bench gave -0.05 mV at every corner.
+
+Redrawn slice: gain at LCLK lost to its wiring
+----------------------------------------------
+
+The first cut of the redrawn slice gave a gain at LCLK of 3.66 at typical on the offset bench without mismatch, against 4.83 on the first drawing, and 5 to 7 fF more wiring on every coupling-capacitor and preamp node (``signoff sim`` of the offset bench with ``--samples 0``, 2026-12-24, wiring summed from the extracted netlists).
+
+Cause. The gate and output tracks lay at the far end of their channels, so their stubs ran beside the tail and supply stubs; the bias and common-mode trunks ran 0.6 um from the signal trunks; every transistor row had dummy gates (30 more transistors a slice); each bus net crossed the whole slice in every channel that held it; and the two tracks of each crossover pair lay side by side.
+
+Fix, each step run the same way at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain at LCLK
+   * - dummy gates on the three matched rows only, capacitor bottom plates landed on the side nearer the centre line
+     - 3.69
+   * - gate and output tracks first in their channels
+     - 4.06
+   * - bias and common-mode trunks along the slice edges, an empty track beside each signal track
+     - 4.21 (6.06 at slow_cold, 3.03 at fast_cold, against 6.93 and 3.47 on the first drawing)
+   * - empty tracks between the pair rows' crossovers in place of supply tracks; each bus net crosses the slice in one channel only (RST from 59 to 31 fF)
+     - 4.28; with 24 samples at slow_cold the residual offset was 2.25 mV sigma with a mean of -0.23 mV
+   * - the two tracks of each crossover one track apart
+     - 4.47
+   * - the latch's cross-coupled NMOS drawn whole
+     - 4.47, the latch outputs from 14.0 to 12.4 fF
+
+Status. 4.47 at typical against 4.83 on the first drawing. The coupling nodes are within 0.4 to 1.8 fF of the first drawing's, and the latch's inner nodes and outputs carry 4 to 6 fF more, from the split pairs' extra units and the cross-coupling's crossover. The slice's margins, resized against this wiring, are the fix for the rest.
 
 Converter transfer narrower than the ideal one
 ----------------------------------------------

@@ -115,6 +115,8 @@ def judge(wave, number):
     """Wrong decisions and decision time of one slice; None for the time if any decision is wrong.
 
     A test decision is wrong if D ends on the wrong side, or if the latch outputs or D never cross.
+    Whether D must move is read at the test's PH2 rise: a baseline cycle's input sits at the slice's own
+    threshold, so its decision may resolve after it is read and before the test begins.
     """
     time = wave["time"]
     half = supply(wave) / 2
@@ -137,7 +139,8 @@ def judge(wave, number):
 
         # d moves only when the decision changes, so a same-sign case is timed at the latch outputs and
         # takes the slice's slowest sr delay below
-        if before != sign:
+        held = 1 if at(wave, decisions(number), ph2) > half else -1
+        if held != sign:
             decided = crossing(time, wave[decisions(number)], half, ph2, stop, last=True)
             if decided is None:
                 wrong += 1

@@ -52,14 +52,14 @@ def ramp(time, start, end):
 
 
 def synthetic(folder, stage_gains=None, memory=None, latch=None, sr=None, flipped=(), missed=(), baseline=(1, -1),
-              bounced=(), relapsed=()):
+              bounced=(), relapsed=(), late=()):
     """Run and held files of the decision bench with known dividers, gains, memory and timing.
 
     stage_gains maps a slice to its own STAGE_GAINS entries, memory maps (slice, pair) to an input-referred
     shift in volts, latch and sr map (slice, pair) to the delay of the latch after LCLK and of the SR stage,
     flipped lists (slice, cycle) decided the wrong way, missed lists (slice, pair) whose latch never resolves,
-    baseline gives the decisions of the two cycles at the threshold, and bounced and relapsed list (slice, pair)
-    as latch_outputs takes them.
+    baseline gives the decisions of the two cycles at the threshold, and bounced, relapsed and late list
+    (slice, pair) as latch_outputs takes them.
     """
     time = np.arange(0, 2 * len(decision.PAIRS) * PERIOD + STEP / 2, STEP)
     held_time = time[time <= 2 * decision.HELD_PAIRS * PERIOD + STEP / 2]
@@ -107,16 +107,17 @@ def synthetic(folder, stage_gains=None, memory=None, latch=None, sr=None, flippe
             held[f"{name}_{number}"] = settled[name]
 
         run[f"sa_{number}"], run[f"v(d{number})"] = latch_outputs(
-            time, number, threshold, latch or {}, sr or {}, flipped, missed, baseline, bounced, relapsed)
+            time, number, threshold, latch or {}, sr or {}, flipped, missed, baseline, bounced, relapsed, late)
 
     write_columns(folder / decision.RUN_FILE, run)
     write_columns(folder / decision.HELD_FILE, held)
 
 
-def latch_outputs(time, number, threshold, latch, sr, flipped, missed, baseline, bounced, relapsed):
+def latch_outputs(time, number, threshold, latch, sr, flipped, missed, baseline, bounced, relapsed, late):
     """Latch outputs and D of one slice: the latch resolves after LCLK, D follows it after the SR delay.
 
-    A bounced case first swings both the wrong way round, a relapsed one has D fall back before the cycle ends.
+    A bounced case first swings both the wrong way round, a relapsed one has D fall back before the cycle ends,
+    and a late one has the cycle before its test resolve 3.95 ns into that cycle, after its decision is read.
     """
     split = np.zeros_like(time)
     moves = []
@@ -131,6 +132,8 @@ def latch_outputs(time, number, threshold, latch, sr, flipped, missed, baseline,
         case = (number, pair) if test else None
         start = cycle * PERIOD
         resolved = start + LCLK_EDGE + latch.get(case, LATCH_DELAY)
+        if not test and (number, pair) in late:
+            resolved = start + 3.95e-9
         inside = (time >= start) & (time < start + PERIOD)
         opened = 1 - ramp(time[inside] - start, LCLK_FALL, LCLK_FALL + 50e-12)
         if case in missed:
@@ -270,6 +273,14 @@ def test_baseline_decisions_of_either_sign_are_not_wrong(tmp_path):
     summary = analyse(tmp_path, baseline=(-1, 1))
     assert summary["wrong"] == 0
     assert summary["t_decide"] == pytest.approx(1.1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("number, pair", [(1, 0), (15, 1)])
+def test_baseline_resolved_after_its_read_times_the_test_as_same_sign(tmp_path, number, pair):
+    # D already holds the test's decision at PH2: 0.6 ns to LCLK, 0.6 ns of latch and the 0.2 ns SR delay
+    summary = analyse(tmp_path, late=[(number, pair)], latch={(number, pair): 0.6e-9})
+    assert summary["wrong"] == 0
+    assert summary["t_decide"] == pytest.approx(1.4e-9, abs=1e-12)
 
 
 # missing and garbled input

@@ -79,7 +79,7 @@ The plot is written by pinzel/plot.py from the typical ramp and sine run folders
 
 ![pz_slice](doc/pz_slice_layout.png)
 
-pz_slice is drawn by layout/pz_slice.py, which places the kit's PCells from a device table and routes them (`make layout` writes build/layout/pz_slice.gds; layout/pz_slice_png.py draws the picture). The slice is 54.0 um by 198.4 um, a column with the input switches and C1 at the top, the two preamps and the latch below, mirrored about its centre line, with common-centroid input and latch pairs and dummies at the ends of every capacitor row. Each timing net crosses the slice beside the first row that uses it, and no two switching nets run side by side. signoff/pz_slice.toml signs the slice off on its own (kind analog) and ends in SIGNOFF PASS: DRC clean, LVS matched, 386 fF of extracted wiring, and its decision row met at three corners. signoff/pinzel.toml simulates the extracted netlist in every bench that holds the slice.
+pz_slice is drawn by layout/pz_slice.py, a short gdstk script (`make layout` writes build/layout/pz_slice.gds; layout/pz_slice_png.py draws the picture). It reads the devices and their sizes from cells/*.spice, places the kit's PCells row by row from the input edge (the input switches and C1, at the bottom of the picture) to the output edge (the latch and SR stage), and keeps no other copy of the netlist and no router: each row lists its left half by hand, the right half holds each device's mirror partner with P and N swapped, and each channel has a hand-ordered list of tracks. The input pairs and the latch pair are split in four and drawn `tail A B B A | B A A B tail` with dummy gates at the row ends, and every capacitor pair has a dummy on each side. A differential pair that both halves need crosses over on the centre line between supply or empty tracks; LCLK runs on the centre line, the reset trunks beside it, the bias trunks along the edges, and each bus net crosses the slice once so that fifteen slices abut on their VSS and VDD rails. The slice is 58.0 um by 193.8 um (11,241 um2) with 543 fF of extracted wiring and 150 transistor instances once extracted. signoff/pz_slice.toml signs it off on its own (kind analog) and ends in SIGNOFF PASS: DRC clean, LVS matched, its decision row met at three corners, and C2 cross-wired in the drawing caught by LVS. signoff/pinzel.toml simulates the extracted netlist in every bench that holds the slice.
 
 ## Set-up
 
