@@ -102,7 +102,7 @@ Characteristics
 
 The figures below come from one whole sign-off, ``.ci/run`` on a fresh clone of commit a969808 on 2026-12-23, which ended in SIGNOFF PASS on both configurations. A second ``.ci/run``, on commit 9bb4d64 with the same benches and cells, printed the same figures. Rows marked extracted were simulated with the drawn comparator slice extracted by Magic (capacitance only), in every slice of the converter where the bench holds fifteen; the ladder, pz_kick, the bias and the phase generator are schematics with estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders hold the extracted slice. Rows marked model come from the behavioural model, whose parameters were taken from block runs at the same corner in the same sign-off, the extracted slice among them. The residual offset is the sigma of 24 fixed-seed mismatch samples of one slice at each corner, and the offset without autozero is an estimate from the same samples, from the offsets stored on C2 and C3 and the stage gains at LCLK. Noise is an estimate from .noise and the kT/C of the coupling capacitors, because ngspice has no periodic noise analysis.
 
-A later sign-off, ``.ci/run`` on a fresh clone of commit a1f5f07 on 2026-12-24, holds three comparators in its decision bench, at thresholds 0 and +/-175 mV. There the comparator at -175 mV decides one case wrongly at slow_cold and one at fast_cold, so decision_time is open, and its memory and gain figures are those of the worst of the three comparators (README.md holds that run's table). Its other rows are met, and differ from the figures below by at most 0.16 mV in residual offset, 0.05 LSB in DNL and INL and 0.02 dB in SNDR.
+A later sign-off, ``.ci/run`` on a fresh clone of commit 03ceccc on 2026-12-24, ran on the redrawn comparator slice (see Layout in README.md) and holds three comparators in its decision bench, at thresholds 0 and +/-175 mV; its memory and gain figures are those of the worst of the three. Every row is met there. Its residual offsets are 1.10, 1.44, 1.88 and 1.35 mV, each corner's 24 samples have a mean within 0.25 mV of zero, and a slice without mismatch decides within 0.1 mV of its tap at every corner. Its decision time is 1.14, 1.76, 1.91 and 0.80 ns and its SNDR 25.53 and 25.83 dB. Its other rows differ from the figures below by at most 0.05 LSB in DNL and INL and 0.2 mW in power (README.md holds that run's table).
 
 .. list-table::
    :header-rows: 1
@@ -227,11 +227,11 @@ A later sign-off, ``.ci/run`` on a fresh clone of commit a1f5f07 on 2026-12-24, 
      - -3 dB
      - schematic
 
-The sine and power rows are held at typical, the SNDR rows at the two slow corners and the agreement at typical, as the specification sets them. The decision bench also printed the gain from the input to the latch input at LCLK (4.46, 4.20, 6.64 and 3.02) and the memory of a 1.5 x full-scale previous input (1.12, 0.21, 2.23 and 0.81 mV), in the order of the table. The residual offsets have means of 3.2, 3.3, 1.8 and 5.2 mV, a systematic offset that the drawn slice's unequal couplings give every slice alike, so it moves all fifteen thresholds together.
+The sine and power rows are held at typical, the SNDR rows at the two slow corners and the agreement at typical, as the specification sets them. The decision bench also printed the gain from the input to the latch input at LCLK (4.46, 4.20, 6.64 and 3.02) and the memory of a 1.5 x full-scale previous input (1.12, 0.21, 2.23 and 0.81 mV), in the order of the table. The residual offsets of that first drawing had means of 3.2, 3.3, 1.8 and 5.2 mV, a systematic offset from its unequal couplings that moved all fifteen thresholds together; the redrawn slice of the later sign-off has none (above).
 
 The encoder's rows hold without a process corner: its self-checking testbench found 0 mismatches in 2,256 compared patterns, the reset test found 0 unknown output bits, and the routed block has 0 DRC violations with 0.333 ns of setup slack and 0.142 ns of hold slack (see Encoder).
 
-The drawn slice is 54.0 um by 198.4 um (10,712 um2) and passes DRC and LVS in signoff/pz_slice.toml, whose decision row gave SIGNOFF PASS in the same run.
+The first drawn slice was 54.0 um by 198.4 um (10,712 um2). The redrawn slice of the later sign-off is 58.0 um by 193.8 um (11,241 um2) and passes DRC and LVS in signoff/pz_slice.toml, which ended in SIGNOFF PASS in that run.
 
 Curves
 ------
@@ -252,7 +252,7 @@ Every plot below was made by pinzel/datasheet_plots.py from the run folders of t
 
 .. figure:: pz_slice_layout.png
 
-   The drawn comparator slice, input switches and C1 at the top, the latch at the bottom.
+   The redrawn comparator slice, input switches and C1 at the bottom, the latch and SR stage at the top, mirrored about its centre line with P and N swapped.
 
 Behavioural model
 -----------------

@@ -265,7 +265,7 @@ End slices decide wrongly at slow_cold and fast_cold
 
 With the taps corrected, the decision bench (``signoff sim`` of a scratch copy at each corner, 2026-12-24, trtol 20) decides one case of the -175 mV slice wrongly at slow_cold and one at fast_cold, so decision_time has no figure there. At slow_cold the case is a +6.25 mV test after +300 mV, which reaches the latch with 0.7 mV at LCLK. At fast_cold it is the same case, 5.8 mV at the latch input, which the drawn latch decides low.
 
-Cause. Three parts add on the end slices. Without mismatch the end slices' thresholds sit inward of their taps, by 2.4 to 2.9 mV on the -175 mV slice and 0.2 to 2.3 mV on the +175 mV slice, against 0.3 to 1.4 mV on the middle one, so the shift grows with the threshold as a gain error of about 1.3% would; its source was not isolated (the input switches' charge, which depends on the input level, is the first suspect). Memory on the end slices reaches 6.0 mV at slow_cold after the 475 mV step and 2.9 mV at typical, against 1.7 mV on the middle slice, where the preamps' compare swing is not clamped. The drawn latch adds its own systematic offset from its row (doc/design_review.rst, third round). Not fixed. The redrawn slice and the slice's margins (a clamped swing, memory of 2 mV or less on the worst slice) are the fixes, and decision_time stays in signoff/pending until then.
+Cause. Three parts add on the end slices. Without mismatch the end slices' thresholds sit inward of their taps, by 2.4 to 2.9 mV on the -175 mV slice and 0.2 to 2.3 mV on the +175 mV slice, against 0.3 to 1.4 mV on the middle one, so the shift grows with the threshold as a gain error of about 1.3% would; its source was not isolated (the input switches' charge, which depends on the input level, is the first suspect). Memory on the end slices reaches 6.0 mV at slow_cold after the 475 mV step and 2.9 mV at typical, against 1.7 mV on the middle slice, where the preamps' compare swing is not clamped. The drawn latch adds its own systematic offset from its row (doc/design_review.rst, third round). Not fixed. The redrawn slice and the slice's margins (a clamped swing, memory of 2 mV or less on the worst slice) are the fixes, and decision_time stays in signoff/pending until then. Status: on the redrawn slice (``.ci/run`` of commit 39752bf, read by the corrected post of the note on baseline decisions below) every case of the three slices is right at every corner; memory on the worst slice is still 3.0 to 6.6 mV at typical and slow_cold, and stays in signoff/pending.
 
 Sine reference delayed by the tracking path
 -------------------------------------------
@@ -284,3 +284,12 @@ In the ``.ci/run`` of commit d5b2e8c, the first with a 100 ps print step in the 
 Cause. The search pauses the transient in each conversion with ``stop when time = instant`` to move the input. With the 100 ps step the pause before the last conversion was passed over, the run went on to its end, and the last input step was never applied, so both gain conversions saw the same input. The search only checked for a pause that came early.
 
 Fix. The offset and agree searches pause with ``stop when time > instant``, the first step past it, and a pause more than a tenth of a period from its instant voids the sample (offset) or the run (agree), as an early one already did. In the ``.ci/run`` of commit a1f5f07 every one of the 96 offset samples read a gain of 3.19 or more at LCLK, slow_cold's estimate was 9.3 mV, and the agree bench's levels were unchanged.
+
+Baseline decision counted wrong once the slice had no offset
+------------------------------------------------------------
+
+In the ``.ci/run`` of commit 39752bf, the first on the redrawn slice, the decision bench counted 2 wrong cases on the middle slice at slow_hot and 3 at slow_cold (2 on the middle slice, 1 on the -175 mV slice), so decision_time had no figure there, and the model bench, which reads the same post, stopped at slow_hot, so sndr had none either. Every one of those test decisions was right, with its latch resolved 1.42 to 1.64 ns after PH2.
+
+Cause. Each slice's two baseline cycles hold the input at the slice's own tap. With the drawn slice's systematic offset gone, that input is within a fraction of a millivolt of the threshold, and at the slow corners its decision resolved about 3.95 ns into the cycle, after the post read it at 3.9 ns and before the test's PH2 rise. The post took D to be on the other side, looked for D's crossing after PH2, found none and counted the case wrong.
+
+Fix. pinzel/decision.py reads whether D must move from D's level at the test's PH2 rise; a case whose D already holds the test's decision is timed as a same-sign case, at the latch outputs plus the slice's slowest SR delay. The previous decision of a non-baseline case is still checked where it was read. tests/test_decision.py has a baseline that resolves 3.95 ns into its cycle, which fails on the former post and gives the known 1.4 ns on the new one. Read again with the corrected post, the same run's decision folders give 1.14, 1.76, 1.91 and 0.80 ns with every case right, and the model bench's at slow_hot gave 25.53 dB (``signoff sim`` of the model bench at slow_hot, 2026-12-24). With the S3 fault the decision bench decides 10 cases wrongly at typical (``signoff sim`` on a patched copy).

@@ -208,11 +208,11 @@ The converter with the drawn and extracted slice was reviewed a third time, and 
      - benches/decision.sp holds slices at 0, +175 and -175 mV, each tested at +/-6.25 mV after absolute previous inputs of +/-200 and +/-300 mV and after a baseline cycle at its own threshold; the worst of the three is printed
      - decision bench: every case right at typical (1.19 ns) and slow_hot (1.72 ns); the -175 mV slice decides one case wrongly at slow_cold and one at fast_cold, so decision_time has no figure there and stands in signoff/pending, with the S3 fault that can no longer turn it from passing to failing. The end slices' thresholds sit 2.4 to 2.9 mV inward without mismatch
    * - 30: systematic offset from the latch row
-     - the symmetric redrawing (next)
-     - not rerun; the decision bench's middle slice sits 0.3 to 1.4 mV off its tap without mismatch. Open
+     - layout/pz_slice.py draws the input pairs and the latch pair split in four, ``tail A B B A | B A A B tail``, with dummy gates at the row ends and LCLK on the centre line; differential pairs cross over on the centre line between supply or empty tracks; offset_systematic is a row of signoff/pinzel.toml (the offset bench without mismatch, -0.5 to +0.5 mV), with a planted fault that draws the latch pair row's right half unswapped
+     - ``.ci/run`` of commit 39752bf: offset_systematic -0.05 mV at every corner (the search's resolution is 0.1 mV), the means of the 24 residual-offset samples -0.15, -0.19, -0.10 and -0.25 mV, against 3.0, 3.2, 1.8 and 4.8 mV before; the unswapped-latch fault gives +2.69 mV at typical and is caught. Fixed
    * - 31: the layout script is a general channel router
-     - the symmetric redrawing (next)
-     - none yet. Open
+     - layout/pz_slice.py rewritten as a short gdstk script: devices and sizes read from cells/*.spice, one half listed row by row with a hand-ordered track list for each channel, the right half the mirror partners with P and N swapped, trunks at listed columns, no router and no copy of the netlist; C2's planted fault cross-wires the drawing itself
+     - signoff/pz_slice.toml in the same run: DRC clean, LVS matched, its decision row met at three corners (1.09, 1.75 and 0.77 ns), C2 cross-wired in the drawing caught by lvs, SIGNOFF PASS; 58.0 um by 193.8 um (11,241 um2). The redrawn slice carries 543 fF of extracted wiring against 386 fF, and its gain at LCLK on the offset bench is 4.47 at typical against 4.83 (doc/design_notes.rst). Fixed
    * - 32: CI time
      - the lock's converter rows first; both configurations signed side by side in ``make test``; each D loaded by the kit flip-flop's D-pin devices only; trtol 20 after a check against reltol 1e-5; the offset deck with KLU and a 100 ps print step
      - trtol 20 left every latch input at LCLK within 0.029 mV of reltol 1e-5 on the extracted slice at slow_cold; a 12-conversion ramp copy took 0.67 of its former time; ``.ci/run`` took 4107 s on 8 cores (3852 s on commit d5b2e8c) against 5551 s before, with the fast_cold ramp the longest run at 3647 s, so the 45-minute aim is missed. Open, in signoff/pending with the bench times
