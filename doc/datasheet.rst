@@ -55,7 +55,7 @@ Pins
      - non-overlapping phases, 4 ns period, each about 1.8 ns high; PH1 high is the tracking and autozero phase
    * - D1 to D15
      - digital output
-     - decision of comparator j, high when INP - INN is above (j - 8) x 25 mV; valid 2.0 ns after PH2 rise and held until the next decision
+     - decision of comparator j, high when INP - INN is above (j - 8) x 25 mV; valid 2.0 ns after PH2 rise for 6.25 mV or more of overdrive, later for an input nearer its threshold, and held until the next decision
 
 .. list-table:: pz_encoder (rtl/pz_encoder.sv)
    :header-rows: 1
@@ -102,7 +102,7 @@ Characteristics
 
 The figures below come from one whole sign-off, ``.ci/run`` on a fresh clone of commit a969808 on 2026-12-23, which ended in SIGNOFF PASS on both configurations. A second ``.ci/run``, on commit 9bb4d64 with the same benches and cells, printed the same figures. Rows marked extracted were simulated with the drawn comparator slice extracted by Magic (capacitance only), in every slice of the converter where the bench holds fifteen; the ladder, pz_kick, the bias and the phase generator are schematics with estimated wire loads. The sign-off report labels these rows "on the schematic", but the run folders hold the extracted slice. Rows marked model come from the behavioural model, whose parameters were taken from block runs at the same corner in the same sign-off, the extracted slice among them. The residual offset is the sigma of 24 fixed-seed mismatch samples of one slice at each corner, and the offset without autozero is an estimate from the same samples, from the offsets stored on C2 and C3 and the stage gains at LCLK. Noise is an estimate from .noise and the kT/C of the coupling capacitors, because ngspice has no periodic noise analysis.
 
-A later sign-off, ``.ci/run`` on a fresh clone of commit 03ceccc on 2026-12-24, ran on the redrawn comparator slice (see Layout in README.md) and holds three comparators in its decision bench, at thresholds 0 and +/-175 mV; its memory and gain figures are those of the worst of the three. Every row is met there. Its residual offsets are 1.10, 1.44, 1.88 and 1.35 mV, each corner's 24 samples have a mean within 0.25 mV of zero, and a slice without mismatch decides within 0.1 mV of its tap at every corner. Its decision time is 1.14, 1.76, 1.91 and 0.80 ns and its SNDR 25.53 and 25.83 dB. Its other rows differ from the figures below by at most 0.05 LSB in DNL and INL and 0.2 mW in power (README.md holds that run's table).
+A later sign-off, ``.ci/run`` on a fresh clone of commit 03ceccc on 2026-12-24, ran on the redrawn comparator slice (see Layout in README.md) and holds three comparators in its decision bench, at thresholds 0 and +/-175 mV; its memory and gain figures are those of the worst of the three. Every row is met there. Its residual offsets are 1.10, 1.44, 1.88 and 1.35 mV, each corner's 24 samples have a mean within 0.25 mV of zero, and a slice without mismatch decides within 0.1 mV of its tap at every corner. Its decision time at 6.25 mV of overdrive is 1.14, 1.76, 1.91 and 0.80 ns and its SNDR 25.53 and 25.83 dB. Its other rows differ from the figures below by at most 0.05 LSB in DNL and INL and 0.2 mW in power (README.md holds that run's table).
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +347,7 @@ rtl/pz_encoder.sv registers D1 to D15 on the rising edge of CLK, corrects bubble
 
 The testbench (benches/logic) compares the encoder with a reference of the same function written apart from the RTL, on all 16 clean codes, all 240 single-bit bubbles and 2,000 seeded random patterns, and a reset test counts X and Z bits on Q during and after reset. With bubble correction removed (tests/faults/encoder_no_bubble.patch) the testbench finds mismatches, as the sign-off's fault check confirmed.
 
-flow/run.py takes the encoder through the stock ihp-sg13g2 OpenROAD flow at a 4 ns clock, timed at the slow and fast Liberty corners with a 5% derate. The decisions arrive 2.2 ns after CLK at the latest (2.0 ns after PH2 rise, which follows CLK by 0.2 ns).
+flow/run.py takes the encoder through the stock ihp-sg13g2 OpenROAD flow at a 4 ns clock, timed at the slow and fast Liberty corners with a 5% derate. At 6.25 mV or more of overdrive the decisions arrive 2.2 ns after CLK at the latest (2.0 ns after PH2 rise, which follows CLK by 0.2 ns). A decision nearer its threshold arrives later.
 
 .. list-table::
    :header-rows: 1

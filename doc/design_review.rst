@@ -240,3 +240,6 @@ The converter with the drawn and extracted slice was reviewed a third time, and 
    * - 40: the crossing gate ran the middle slice only; stage gain undefined
      - A is the settled gain with LCLK held low, from a second transient of the decision bench; the slice configuration's row moves to the decision bench at seven corners in the slice's margins
      - decision bench prints A for the worst slice (row 25); signoff/pz_slice.toml still runs slice_analog. Open
+   * - 41, after this round: D's valid time named no overdrive
+     - pin table and Encoder section: 2.0 ns after PH2 rise at 6.25 mV or more of overdrive, later nearer the threshold
+     - text only; no bench run

@@ -44,7 +44,7 @@ The figures below are from one whole sign-off run, `.ci/run` on a fresh clone of
 | offset_systematic (project row) | -0.05 mV | -0.05 mV | -0.05 mV | -0.05 mV | -0.5 to 0.5 mV |
 | offset_without_autozero, estimate | 8.0 mV | 6.1 mV | 6.4 mV | 10.4 mV | printed |
 | noise_input, estimate | 0.57 mV | 0.67 mV | 0.48 mV | 0.58 mV | 1.5 mV |
-| decision_time | 1.14 ns | 1.76 ns | 1.91 ns | 0.80 ns | 2.0 ns |
+| decision_time, at 6.25 mV overdrive | 1.14 ns | 1.76 ns | 1.91 ns | 0.80 ns | 2.0 ns |
 | dnl | 0.08 LSB | 0.08 LSB | 0.08 LSB | 0.08 LSB | 0.5 LSB |
 | inl | 0.09 LSB | 0.09 LSB | 0.09 LSB | 0.09 LSB | 0.5 LSB |
 | missing_codes | 0 | 0 | 0 | 0 | 0 |
@@ -70,7 +70,7 @@ The decision bench holds three slices, at thresholds 0 and +/-175 mV, each teste
 
 Every binding row of the specification is built and met, and the six planted faults are caught: S3's gate from PH2 (decision_time), the open start-up drain (bias_startup), the 500 ohm central ladder segment (sndr), dropped bubble correction (logic_mismatches) and the latch pair row drawn unswapped (offset_systematic) in signoff/pinzel.toml, and C2 cross-wired in the drawing (lvs) in signoff/pz_slice.toml. The stretch row on residual offset (1.5 mV) is missed at slow_cold. The model's residual offset is a Pelgrom estimate of the latch pair, which reads below the offset bench, so its SNDR may read a little high (doc/design_notes.rst). The converter benches do not pass D through the encoder; each D is loaded by the two devices on the kit flip-flop's D pin.
 
-Among the plan's own targets, these are missed: memory of 2 mV on the worst slice, the gain of 5 at LCLK at three corners, the 1.6 ns decision margin, the preamp headroom, input tracking at slow_cold, the SIN-width shift, the corner crossings recorded in doc/design_review.rst (run on the first drawing), the sine reference's delay, and the CI time. signoff/pending lists each with its figure, and doc/design_notes.rst has the causes found so far and the attempts.
+Among the plan's own targets, these are missed: memory of 2 mV on the worst slice, the gain of 5 at LCLK at three corners, the 1.6 ns decision margin at 6.25 mV overdrive, the preamp headroom, input tracking at slow_cold, the SIN-width shift, the corner crossings recorded in doc/design_review.rst (run on the first drawing), the sine reference's delay, and the CI time. signoff/pending lists each with its figure, and doc/design_notes.rst has the causes found so far and the attempts.
 
 ![Codes on the ramp and the sine at typical](doc/pinzel_codes_typical.png)
 
